@@ -1,0 +1,33 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+leaf := current_sensor subtractor follower bias
+netlists := $(addprefix build/netlist/,$(addsuffix .spice,$(leaf)))
+
+.PHONY: all netlist test pytest signoff main budget clean
+
+all: netlist
+
+netlist: $(netlists)
+
+# xschem needs its own folder under HOME, and runs started in the same second share undo files
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; SIGNOFF OPEN passes with its open items printed
+signoff: netlist
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config; done
+	@echo "open items (signoff/pending):"; grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+* cdba parameters for the error budget and the model, z held at its level
+.include cells/cdba.spice
+.param vref=0.27
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vrefsrc vrefbus 0 {vref}
+rref vrefbus vref 1k
+xbias vdd 0 vref en vbp vcg off vcg bias
+
+* neighbours: a w at vref through 18 kOhm into p, the own w through 20 kOhm into n
+vw4 w4 0 {vref}
+xr45 w4 pr 0 rppd w=2u l=139.02u b=0 m=1
+vsp pr p 0
+vwt wt 0 {vref}
+xr5t wt nr 0 rppd w=2u l=154.5u b=0 m=1
+vsn nr n 0
+xr54 w n4 0 rppd w=2u l=154.5u b=0 m=1
+vn4 n4 0 {vref}
+iw 0 w dc 0 ac 0
+
+xdut vdd 0 p n z w vcg vbp off cdba
+
+* z is held by a DC servo that puts w at vref; its pole near 0.2 Hz leaves the AC runs alone
+gservo 0 servo vref w 1
+rservo servo 0 1e9
+cservo servo 0 1
+eservo zs 0 servo 0 1
+vz z zs dc 0 ac 0
+
+* passives against their nominal values
+vrt rt 0 1
+xrt rt 0 0 rppd w=2u l=154.5u b=0 m=1
+vct ct 0 dc 0 ac 0
+xct ct 0 cap_cmim w=39.17u l=39.17u m=1
+
+ip 0 p dc 0 ac 1
+in 0 n dc 0 ac 0
+
+.control
+op
+let w_mv = 1000 * (v(w) - v(vref))
+let p_mv = 1000 * (v(p) - v(vref))
+let n_mv = 1000 * (v(n) - v(vref))
+let z_v = v(z)
+let iz_offset_na = 1e9 * i(vz)
+let r_factor = 1 / (i(vrt) * -20e3)
+print w_mv p_mv n_mv z_v iz_offset_na r_factor
+
+* p path: z current per sensor current
+ac lin 20 100k 2meg
+let hp = i(vz) / (1 + i(vsp))
+let beta_p = real(hp[0])
+let tau_p_ns = 1e9 * tan(-cph(hp[19])) / (2 * pi * 2e6)
+let zp = v(p) / (1 + i(vsp))
+let rin_p_ohm = real(zp[0])
+let lin_p_uh = 1e6 * imag(zp[19]) / (2 * pi * 2e6)
+print beta_p tau_p_ns rin_p_ohm lin_p_uh
+
+* n path
+alter ip ac = 0
+alter in ac = 1
+ac lin 20 100k 2meg
+let hn = -i(vz) / (1 + i(vsn))
+let beta_n = real(hn[0])
+let tau_n_ns = 1e9 * tan(-cph(hn[19])) / (2 * pi * 2e6)
+let zn = v(n) / (1 + i(vsn))
+let rin_n_ohm = real(zn[0])
+let lin_n_uh = 1e6 * imag(zn[19]) / (2 * pi * 2e6)
+print beta_n tau_n_ns rin_n_ohm lin_n_uh
+
+* follower gain, z node admittance and the cap's factor
+alter in ac = 0
+alter vz ac = 1
+alter vct ac = 1
+ac lin 20 100k 2meg
+let alpha = real(v(w)[0])
+let yz = -i(vz)
+let gz_us = 1e6 * real(yz[0])
+let cpar_pf = 1e12 * imag(yz[19]) / (2 * pi * 2e6)
+let c_factor = abs(i(vct)[0]) / (2 * pi * 1e5) / 2.3078e-12
+print alpha gz_us cpar_pf c_factor
+
+* follower output impedance
+alter vz ac = 0
+alter vct ac = 0
+alter iw ac = 1
+ac lin 20 100k 2meg
+let zw = v(w)
+let rout_ohm = real(zw[0])
+let lout_uh = 1e6 * imag(zw[19]) / (2 * pi * 2e6)
+print rout_ohm lout_uh
+.endc
+.end

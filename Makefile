@@ -31,3 +31,13 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# the whole filter at tt: its response, printed and drawn
+main: netlist
+	signoff sim signoff/cumlad.toml ac --corner tt --samples 0 --out build/main
+	$(PYTHON) benches/plot.py build/main/spec/ac/tt/response.txt doc/response_tt.png \
+		--title "Cumlad, schematic, tt (make main)"
+
+# error budget from the block bench at the four corners
+budget: netlist
+	$(PYTHON) model/corners.py --out build/budget

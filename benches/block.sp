@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrefsrc vrefbus 0 {vref}
 rref vrefbus vref 1k
-xbias vdd 0 vref en vbp vcg off vcg bias
+xbias vdd 0 vref en vbp vcg off vcg vcp bias
 
 * neighbours: a w at vref through 18 kOhm into p, the own w through 20 kOhm into n
 vw4 w4 0 {vref}
@@ -19,13 +19,14 @@ xr54 w n4 0 rppd w=2u l=154.5u b=0 m=1
 vn4 n4 0 {vref}
 iw 0 w dc 0 ac 0
 
-xdut vdd 0 p n z w vcg vbp off cdba
+xdut vdd 0 p n z w vcg vcp vbp off cdba
 
 * z is held by a DC servo that puts w at vref; its pole near 0.2 Hz leaves the AC runs alone
 gservo 0 servo vref w 1
 rservo servo 0 1e9
 cservo servo 0 1
-eservo zs 0 servo 0 1
+bservo zs 0 v = min(max(v(servo), 0.4), 0.8)
+.nodeset v(servo)=0.6
 vz z zs dc 0 ac 0
 
 * passives against their nominal values

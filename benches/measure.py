@@ -13,13 +13,23 @@ class BadInput(Exception):
     pass
 
 
+def _number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False
+
+
 def load(path, columns):
     """Rows of a wrdata file, checked for shape and for numbers."""
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = 1 if lines and lines[0].split() and not _number(lines[0].split()[0]) else 0
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(path, ndmin=2, skiprows=header)
     except ValueError as error:
         raise BadInput(f"{path} holds a line that is not numbers: {error}") from None
     if data.shape[0] < 8 or data.shape[1] < columns:
@@ -174,6 +184,31 @@ def loop_figures(freq, gain):
             "dc_gain_db": 20 * math.log10(magnitude[0])}
 
 
+def pairs(words):
+    found = []
+    for word in words:
+        name, _, label = word.rpartition(":")
+        if not name or not label:
+            raise BadInput(f"{word} is not FILE:NAME")
+        found.append((name, label))
+    return found
+
+
+def worst_loops(results):
+    """Figures of each loop; where a name repeats, each is numbered and the name takes the least phase margin."""
+    figures, count, seen = {}, {}, {}
+    for label, _ in results:
+        count[label] = count.get(label, 0) + 1
+    for label, loop in results:
+        if count[label] > 1:
+            seen[label] = seen.get(label, 0) + 1
+            figures.update({f"{label}{seen[label]}_{key}": value for key, value in loop.items()})
+            if f"{label}_pm_deg" in figures and figures[f"{label}_pm_deg"] <= loop["pm_deg"]:
+                continue
+        figures.update({f"{label}_{key}": value for key, value in loop.items()})
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["response", "thd", "tone", "startup", "loop"])
@@ -194,13 +229,8 @@ def main(argv=None):
             data = load(path, 2)
             figures = thd_figures(data[:, 0], data[:, 1], args.frequency, args.periods, args.start)
         elif args.kind == "loop":
-            figures = {}
-            for pair in args.file:
-                name, _, label = pair.rpartition(":")
-                if not name or not label:
-                    raise BadInput(f"{pair} is not FILE:NAME")
-                for key, value in loop_figures(*loop_gain(load(folder / name, 7))).items():
-                    figures[f"{label}_{key}"] = value
+            figures = worst_loops(
+                [(label, loop_figures(*loop_gain(load(folder / name, 7)))) for name, label in pairs(args.file)])
         elif args.kind == "startup":
             figures = startup_figures(load(path, 6))
         else:

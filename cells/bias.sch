@@ -15,6 +15,7 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vcg}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=off}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcgr}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vcp}
 T {replica gate, joined to vcg above so that the loop can be opened} -380 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -30 20 -60 {lab=vdd}
@@ -384,3 +385,19 @@ C {devices/lab_pin.sym} 800 1940 3 0 {name=l143 lab=e}
 N 800 2030 800 2060 {lab=vss}
 C {devices/lab_pin.sym} 800 2060 1 0 {name=l144 lab=vss}
 T {estimated wire loads} -60 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=MPV l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1270 2 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 1820 1330 2 0 {name=l201 lab=vcp}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l202 lab=vcp}
+C {devices/lab_pin.sym} 1820 1300 2 0 {name=l203 lab=vdd}
+T {a fifth of the subtractor's cascode, so its mirror keeps about 0.2 V of Vsd} 1840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MNV l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 2 0 {name=l204 lab=vcp}
+C {devices/lab_pin.sym} 1820 1530 2 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l206 lab=vbn}
+C {devices/lab_pin.sym} 1820 1500 2 0 {name=l207 lab=vss}
+T {twice MNA, sinks I_B} 1840 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1300 0 0 {name=CCP model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1270 0 0 {name=l208 lab=vcp}
+C {devices/lab_pin.sym} 2100 1330 0 0 {name=l209 lab=vdd}
+T {decoupling to vdd, 10 pF: signal on the cascodes couples into vcp} 2140 1240 0 0 0.2 0.2 {}

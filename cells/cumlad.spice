@@ -2,14 +2,14 @@
 * node scaling keeps every w within vref +- 80 mV at full scale: the resistors leaving w_j are
 * k_j * 20 kOhm and z_j's capacitor is C_j / k_j, with k = 0.5, 0.6, 0.75, 0.9, 1
 .subckt cumlad vdd vss vref en iin out
-xbias vdd vss vref en vbp vcg off vcg bias
+xbias vdd vss vref en vbp vcg off vcg vcp bias
 
 * ladder: p input, n input, z, w
-x1 vdd vss iin n1 z1 w1 vcg vbp off cdba
-x2 vdd vss p2 n2 z2 w2 vcg vbp off cdba
-x3 vdd vss p3 n3 z3 w3 vcg vbp off cdba
-x4 vdd vss p4 n4 z4 w4 vcg vbp off cdba
-x5 vdd vss p5 n5 z5 out vcg vbp off cdba
+x1 vdd vss iin n1 z1 w1 vcg vcp vbp off cdba
+x2 vdd vss p2 n2 z2 w2 vcg vcp vbp off cdba
+x3 vdd vss p3 n3 z3 w3 vcg vcp vbp off cdba
+x4 vdd vss p4 n4 z4 w4 vcg vcp vbp off cdba
+x5 vdd vss p5 n5 z5 out vcg vcp vbp off cdba
 
 * rppd 2 um wide: l = (R - 35 Ohm) / 129.22 Ohm/um at tt
 * w1, 10 kOhm: source termination and into cdba2
@@ -30,16 +30,16 @@ xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
 * z capacitors, top plate toward z, each behind rz whose zero cancels the mean delay of the p and n paths
 * C_j = C_spec,j / k_j * 2.000 / 1.982 * alpha * beta * k - C_par
-xrz1 z1 zc1 vss rppd w=2u l=35.90u b=0 m=1
-xc1 zc1 vss cap_cmim w=52.49u l=52.49u m=1
-xrz2 z2 zc2 vss rppd w=2u l=16.70u b=0 m=1
-xc2 zc2 vss cap_cmim w=77.53u l=77.53u m=1
-xrz3 z3 zc3 vss rppd w=2u l=16.88u b=0 m=1
-xc3 zc3 vss cap_cmim w=77.09u l=77.09u m=1
-xrz4 z4 zc4 vss rppd w=2u l=24.93u b=0 m=1
-xc4 zc4 vss cap_cmim w=63.30u l=63.30u m=1
-xrz5 z5 zc5 vss rppd w=2u l=69.11u b=0 m=1
-xc5 zc5 vss cap_cmim w=37.13u l=37.13u m=1
+xrz1 z1 zc1 vss rppd w=2u l=41.77u b=0 m=1
+xc1 zc1 vss cap_cmim w=51.64u l=51.64u m=1
+xrz2 z2 zc2 vss rppd w=2u l=19.39u b=0 m=1
+xc2 zc2 vss cap_cmim w=76.27u l=76.27u m=1
+xrz3 z3 zc3 vss rppd w=2u l=19.61u b=0 m=1
+xc3 zc3 vss cap_cmim w=75.85u l=75.85u m=1
+xrz4 z4 zc4 vss rppd w=2u l=28.97u b=0 m=1
+xc4 zc4 vss cap_cmim w=62.28u l=62.28u m=1
+xrz5 z5 zc5 vss rppd w=2u l=80.85u b=0 m=1
+xc5 zc5 vss cap_cmim w=36.53u l=36.53u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f
@@ -58,4 +58,5 @@ cwire_p5 p5 vss 10f
 cwire_n5 n5 vss 10f
 cwire_vcg vcg vss 100f
 cwire_vbp vbp vss 100f
+cwire_vcp vcp vss 100f
 .ends cumlad

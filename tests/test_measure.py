@@ -149,3 +149,14 @@ def test_positive_feedback_as_probed_fails():
     f = np.logspace(3, 9, 600)
     with pytest.raises(measure.BadInput):
         measure.loop_figures(f, -1000 / (1 + 1j * f / 1e4))
+
+
+@pytest.mark.parametrize("first, second", [(50.0, 70.0), (70.0, 50.0)])
+def test_repeated_loop_takes_the_least_margin(first, second):
+    loops = [("sensor", {"pm_deg": first, "ugf_mhz": 1.0}), ("sensor", {"pm_deg": second, "ugf_mhz": 2.0}),
+             ("follower", {"pm_deg": 80.0, "ugf_mhz": 3.0})]
+    figures = measure.worst_loops(loops)
+    assert figures["sensor_pm_deg"] == 50.0
+    assert figures["sensor_ugf_mhz"] == (1.0 if first == 50.0 else 2.0)
+    assert figures["sensor1_pm_deg"] == first and figures["sensor2_pm_deg"] == second
+    assert figures["follower_pm_deg"] == 80.0

@@ -1,0 +1,54 @@
+* bias cell and cdba1 from a supply ramp of ramp_us, then an enable edge
+.include cells/cdba.spice
+.include benches/load.spice
+.param vref=0.27
+.param toff={ramp_us * 1u + 30u} ton={ramp_us * 1u + 50u}
+
+vdd vdd 0 pwl(0 0 {ramp_us * 1u} {vdd})
+vddc vddc vdd 0
+ven en 0 pwl(0 0 {ramp_us * 1u} {vdd} {toff} {vdd} {toff + 10n} 0 {ton} 0 {ton + 10n} {vdd})
+vrefsrc vrefbus 0 {vref}
+rref vrefbus vrefr 1k
+vpin vrefr vref 0
+
+xbias vdd 0 vref en vbp vcg off vcg vcp bias
+
+* the other four cdba's gates on vcg and vbp
+.subckt gate_loads vdd vss vcg vbp
+xm1 dn1 vcg vin vss sg13_lv_nmos w=80u l=1u ng=16 m=16
+xmb dp vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=20
+vdn dn1 vss 0.45
+vdp dp vss 0.45
+vin vin vss {vref}
+.ends gate_loads
+xloads vdd 0 vcg vbp gate_loads
+
+* cdba1 with its bus, its termination and the resistor into cdba2
+ibus vrefbus p dc 0
+rbus p vrefbus 1meg
+cbus p vrefbus 2p
+xdut vddc 0 p n z w vcg vcp vbp off cdba
+xr1t w n 0 rppd w=2u l=77.11u b=0 m=1
+xr12 w p2 0 rppd w=2u l=77.11u b=0 m=1
+vp2 p2 0 {vref}
+vw2 w2 0 {vref}
+xr21 w2 n 0 rppd w=2u l=92.59u b=0 m=1
+xrz z zc 0 rppd w=2u l=35.9u b=0 m=1
+xcz zc 0 cap_cmim w=52.49u l=52.49u m=1
+
+* one I_B unit as a probe of the bias current
+xsense sd vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=1
+vsense sd 0 0.45
+
+.tran 20n {ton + 30u}
+
+.control
+set wr_singlescale
+run
+let ivref = i(vpin)
+let excursion = v(p) - v(vref)
+let ib = i(vsense)
+let icdba = -i(vddc)
+wrdata startup.txt v(vdd) v(en) ivref excursion ib icdba
+.endc
+.end

@@ -1,0 +1,119 @@
+"""Error budget at each corner from the block bench: corner factor D, passband, offset."""
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import budget
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+
+# kit passives at tt, fitted from two sizes each
+RPPD_END_OHM = 35.0
+RPPD_OHM_PER_UM = 129.2248      # 2 um wide
+CMIM_AREA_PF = 1.5e-3           # per um^2
+CMIM_EDGE_PF = 4.0e-5           # per um of perimeter
+
+# device areas (W, L in um) that set the offset, as drawn in the cells, with a gm/Id for each (1/V)
+PAIRS = {
+    "I_B sources p against n": ("pmos", 20, 4, 8.0),
+    "M2 against its copy M3, p": ("nmos", 22, 5, 12.0),
+    "M4 against M5": ("pmos", 40, 2.5, 12.0),
+    "M2 against its copy M3, n": ("nmos", 22, 5, 12.0),
+}
+INPUT_DEVICE = ("nmos", 80, 1)   # M1 against the replica's M1
+
+
+def rppd(length_um):
+    return RPPD_END_OHM + RPPD_OHM_PER_UM * length_um
+
+
+def cmim(side_um):
+    return (CMIM_AREA_PF * side_um ** 2 + CMIM_EDGE_PF * 4 * side_um) * 1e-12
+
+
+def drawn(netlist=ROOT / "cells" / "cumlad.spice"):
+    """Capacitors, series resistors and ladder resistors of cumlad as drawn, at tt."""
+    text = netlist.read_text()
+    cap = [cmim(float(re.search(rf"^xc{j} \S+ \S+ cap_cmim w=([0-9.]+)u", text, re.M)[1])) for j in range(1, 6)]
+    rz = [rppd(float(re.search(rf"^xrz{j} \S+ \S+ \S+ rppd w=2u l=([0-9.]+)u", text, re.M)[1])) for j in range(1, 6)]
+    names = {1: "xr12", 2: "xr23", 3: "xr34", 4: "xr45", 5: "xr54"}
+    scale = [rppd(float(re.search(rf"^{names[j]} \S+ \S+ \S+ rppd w=2u l=([0-9.]+)u", text, re.M)[1])) / budget.R_LADDER
+             for j in range(1, 6)]
+    return cap, rz, scale
+
+
+def block_values(corner, folder):
+    """Figures of the block bench at a corner, from a fresh signoff sim run."""
+    out = Path(folder) / corner
+    done = subprocess.run(["signoff", "sim", "signoff/cumlad.toml", "block", "--corner", corner, "--samples", "0",
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    line = next((row for row in done.stdout.splitlines() if row.startswith(f"block {corner}:")), None)
+    if done.returncode or line is None or "=" not in line:
+        raise RuntimeError(f"block bench at {corner} failed:\n{done.stdout}\n{done.stderr}")
+    return {key.strip(): float(value) for key, value in (item.split("=") for item in line.split(":", 1)[1].split(","))}
+
+
+def ladder_at(values, cap, rz, scale):
+    part = budget.Cdba(beta_p=values["beta_p"], beta_n=values["beta_n"], tau_p=values["tau_p_ns"] * 1e-9,
+                       tau_n=values["tau_n_ns"] * 1e-9, alpha=values["alpha"], rin_p=values["rin_p_ohm"],
+                       lin_p=values["lin_p_uh"] * 1e-6, rin_n=values["rin_n_ohm"], lin_n=values["lin_n_uh"] * 1e-6,
+                       gz=values["gz_us"] * 1e-6, cpar=values["cpar_pf"] * 1e-12, rout=values["rout_ohm"],
+                       lout=values["lout_uh"] * 1e-6)
+    return budget.Ladder(cap=tuple(c * values["c_factor"] for c in cap), scale=tuple(scale), rz=tuple(rz),
+                         r_factor=values["r_factor"], cdba=(part,) * 5, source_r=1e6, source_c=2e-12,
+                         load_c=2e-12, load_r=1.5e3)
+
+
+def offset_terms(ladder, values, i_b):
+    """Systematic offset and sigma at out, in V, from the kit's mismatch coefficients."""
+    sigmas = [budget.pair_sigma(kind, w, l, i_b, i_b * gm_id) for kind, w, l, gm_id in PAIRS.values()]
+    current_sigma = math.sqrt(sum(s ** 2 for s in sigmas))
+    kind, w, l = INPUT_DEVICE
+    voltage = budget.voltage_sigma(kind, w, l)
+    weights = budget.offset_weights(ladder)
+    systematic = sum(weights[f"z{j}"] for j in range(1, 6)) * values["iz_offset_na"] * 1e-9
+    systematic += sum(weights[f"{side}{j}"] * values[f"{side}_mv"] * 1e-3 for j in range(1, 6) for side in "pn")
+    _, sigma = budget.offset_estimate(ladder, current_sigma, voltage, voltage, systematic)
+    return systematic, sigma, current_sigma, voltage
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "budget"))
+    parser.add_argument("--json", help="write the figures here too")
+    args = parser.parse_args(argv)
+    cap, rz, scale = drawn()
+    rows = {}
+    for corner in CORNERS:
+        values = block_values(corner, args.out)
+        ladder = ladder_at(values, cap, rz, scale)
+        figures = budget.summary(ladder)
+        figures["values"] = values
+        rows[corner] = figures
+    # I_B per corner from the bias cell's law, for the offset at slow_cold where the mismatch row is judged
+    systematic, sigma, current_sigma, voltage = offset_terms(ladder_at(rows["slow_cold"]["values"], cap, rz, scale),
+                                                             rows["slow_cold"]["values"], 16.8e-6)
+    ratio = rows["fast_cold"]["corner_factor"] / rows["slow_hot"]["corner_factor"]
+
+    print(f"{'corner':10} {'f3db MHz':>9} {'D':>7} {'passband dB':>12} {'10 MHz dB':>10} {'DC Ohm':>8}")
+    for corner, figures in rows.items():
+        print(f"{corner:10} {figures['corner_mhz']:9.4f} {figures['corner_factor']:7.4f} "
+              f"{figures['passband_dev_db']:12.3f} {figures['atten_10mhz_db']:10.1f} {figures['dc_gain_ohm']:8.0f}")
+    print(f"corner_ratio = {ratio:.4f}  (D_fast_cold / D_slow_hot, at most 1.024)")
+    print(f"offset_systematic_mv = {1e3 * systematic:.2f}  offset_sigma_mv = {1e3 * sigma:.2f}  "
+          f"offset_bound_mv = {1e3 * (abs(systematic) + 3.2 * sigma):.2f}  (at most 20)")
+    print(f"sigma per cdba at z = {1e9 * current_sigma:.0f} nA, input stage sigma = {1e3 * voltage:.2f} mV")
+    if args.json:
+        Path(args.json).write_text(json.dumps({"rows": rows, "corner_ratio": ratio, "offset_systematic_mv": 1e3 * systematic,
+                                               "offset_sigma_mv": 1e3 * sigma}, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,16 +30,16 @@ xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
 * z capacitors, top plate toward z, each behind rz whose zero cancels the mean delay of the p and n paths
 * C_j = C_spec,j / k_j * 2.000 / 1.982 * alpha * beta * k - C_par
-xrz1 z1 zc1 vss rppd w=2u l=41.77u b=0 m=1
-xc1 zc1 vss cap_cmim w=51.64u l=51.64u m=1
-xrz2 z2 zc2 vss rppd w=2u l=19.39u b=0 m=1
-xc2 zc2 vss cap_cmim w=76.27u l=76.27u m=1
-xrz3 z3 zc3 vss rppd w=2u l=19.61u b=0 m=1
-xc3 zc3 vss cap_cmim w=75.85u l=75.85u m=1
-xrz4 z4 zc4 vss rppd w=2u l=28.97u b=0 m=1
-xc4 zc4 vss cap_cmim w=62.28u l=62.28u m=1
-xrz5 z5 zc5 vss rppd w=2u l=80.85u b=0 m=1
-xc5 zc5 vss cap_cmim w=36.53u l=36.53u m=1
+xrz1 z1 zc1 vss rppd w=2u l=33.11u b=0 m=1
+xc1 zc1 vss cap_cmim w=55.75u l=55.75u m=1
+xrz2 z2 zc2 vss rppd w=2u l=15.26u b=0 m=1
+xc2 zc2 vss cap_cmim w=82.34u l=82.34u m=1
+xrz3 z3 zc3 vss rppd w=2u l=15.44u b=0 m=1
+xc3 zc3 vss cap_cmim w=81.88u l=81.88u m=1
+xrz4 z4 zc4 vss rppd w=2u l=22.88u b=0 m=1
+xc4 zc4 vss cap_cmim w=67.23u l=67.23u m=1
+xrz5 z5 zc5 vss rppd w=2u l=64.67u b=0 m=1
+xc5 zc5 vss cap_cmim w=39.43u l=39.43u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f

@@ -15,12 +15,12 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=f}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=g}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vbp}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=off}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M6 l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=f}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=z}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=w}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vss}
-T {weak inversion for low Vgs and Vdsat, W*L 40 um^2 for offset} 40 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=w}
+T {weak inversion for the least Vdsat, so f clears the w crest at fast_cold; body on w in an isolated p-well, so alpha is near 1 and moves little over corners} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 2 0 {name=l5 lab=w}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=g}
@@ -49,3 +49,8 @@ C {devices/lab_pin.sym} 300 280 0 0 {name=l20 lab=vss}
 C {devices/capa.sym} 600 250 0 0 {name=C_wire_w m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l21 lab=w}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/isolbox.sym} 0 500 0 0 {name=D1 model=isolbox l=30u w=12u spiceprefix=X}
+C {devices/lab_pin.sym} 0 440 0 0 {name=l60 lab=w}
+C {devices/lab_pin.sym} 0 500 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 0 560 0 0 {name=l62 lab=vss}
+T {isolated p-well around M6, its deep n-well on vdd} 40 470 0 0 0.2 0.2 {}

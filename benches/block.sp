@@ -53,10 +53,11 @@ ac lin 20 100k 2meg
 let hp = i(vz) / (1 + i(vsp))
 let beta_p = real(hp[0])
 let tau_p_ns = 1e9 * tan(-cph(hp[19])) / (2 * pi * 2e6)
+let mag_p = abs(hp[19]) / beta_p
 let zp = v(p) / (1 + i(vsp))
 let rin_p_ohm = real(zp[0])
 let lin_p_uh = 1e6 * imag(zp[19]) / (2 * pi * 2e6)
-print beta_p tau_p_ns rin_p_ohm lin_p_uh
+print beta_p tau_p_ns mag_p rin_p_ohm lin_p_uh
 
 * n path
 alter ip ac = 0
@@ -65,10 +66,11 @@ ac lin 20 100k 2meg
 let hn = -i(vz) / (1 + i(vsn))
 let beta_n = real(hn[0])
 let tau_n_ns = 1e9 * tan(-cph(hn[19])) / (2 * pi * 2e6)
+let mag_n = abs(hn[19]) / beta_n
 let zn = v(n) / (1 + i(vsn))
 let rin_n_ohm = real(zn[0])
 let lin_n_uh = 1e6 * imag(zn[19]) / (2 * pi * 2e6)
-print beta_n tau_n_ns rin_n_ohm lin_n_uh
+print beta_n tau_n_ns mag_n rin_n_ohm lin_n_uh
 
 * follower gain, z node admittance and the cap's factor
 alter in ac = 0

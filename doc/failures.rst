@@ -26,12 +26,27 @@ THD is -39.9 dB at tt, -33.3 dB at slow_cold and -28.5 dB at slow_hot, dominated
 Corner spread
 -------------
 
-The first cut spread from 1.594 MHz at slow_hot to 2.518 MHz at fast_cold, and after the subtractor's cascode from 1.593 to 2.509 MHz. The CDBA's delays are cancelled by the series resistors of the z capacitors at tt, but the delays follow the bias law and Cox while the resistors follow rppd and the MIM, and the beta multiplier holds gm times R only to about 9%. Moving the centre from 1.977 to 1.999 MHz put slow_hot and the mismatch row at slow_cold inside the range and left fast_cold at 2.534 MHz. Open; the first of the three attempts that the rule asks for is this centring.
+The first cut spread from 1.594 MHz at slow_hot to 2.518 MHz at fast_cold, and after the subtractor's cascode from 1.593 to 2.509 MHz, a ratio of 1.576 where the passives alone give 1.526. The linear budget put the largest parts of the CDBA's own spread in the follower gain (M6's body effect, alpha 0.848 to 0.868), the current gains and the z conductance, each about 1%, and in the delays that the series resistors cancel at tt only.
+
+- Attempt 1: the centre moved from 1.977 to 1.999 MHz. slow_hot and the mismatch row came inside the range, fast_cold stayed out at 2.534 MHz.
+- Attempt 2: M6 was put in an isolated p-well with its body on w. alpha rose to 0.953 and its spread over the corners fell, and the series resistors were sized again (kz = 1.1 of the mean delay). The corner now runs from 1.604 MHz at slow_hot to 2.493 MHz at fast_cold, inside the range at every corner, and the mismatch row's least sample is 1.601 MHz. The margins at both ends are under 0.5%.
+
+The passband is very sensitive to the series resistors. With kz = 1.0, 1.1 and 1.2 of the mean delay the passband deviation at tt was 0.54, 0.09 and 0.30 dB.
 
 Follower swing at w1
 --------------------
 
 With equal 20 kOhm resistors, w1 swings +-158 mV near the corner, and at its trough M7 was 36 to 90 mV into triode and at its crest M6 50 to 72 mV, at every corner but slow_cold. Node scaling lowers the resistors leaving w1 to w4 and raises their z capacitors by the same factor, which keeps every w within about +-80 mV with the same currents into the inputs.
+
+Sampling kick at the output follower
+------------------------------------
+
+With a full-scale tone at 2.4 MHz, M6 of cdba5 dips 19.7 mV into triode at fast_cold. With the sampling switch held on instead of clocked, the same stage keeps 79 mV, so the dip comes from the charge that the 2 pF hold capacitor draws at each clock edge. Open.
+
+Holding y until vcg is up
+-------------------------
+
+An enable edge pulls the bus input about 250 mV below vref for under a microsecond. The plan's remedy, holding every y low until vcg is up, was tried with a delay of about 3 us from a small current into a 3 pF cap_cmim. It made the excursion last the whole delay. While y is held at vss and vcg is already up, M1 conducts backwards from the input into y, and the bus (1 MOhm and 2 pF) cannot hold the input. The change was taken out; a fix has to keep M1 off, or y at the input's level, until the loop can run.
 
 Bench faults
 ------------

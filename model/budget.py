@@ -30,6 +30,8 @@ class Cdba:
     beta_n: float = 1.0
     tau_p: float = 0.0      # current transfer pole, p to z
     tau_n: float = 0.0
+    zero_p: float = 0.0     # and its zero's time constant, negative for a right-half-plane zero
+    zero_n: float = 0.0
     alpha: float = 1.0      # follower gain z to w
     rin_p: float = 0.0
     lin_p: float = 0.0
@@ -98,12 +100,14 @@ def _system(ladder):
             g[branch, branch] -= rin
             c[branch, branch] -= lin
 
-        # current transfer with one pole: (1 + s tau) u = beta i
-        for side, beta, tau, sign in (("p", part.beta_p, part.tau_p, 1), ("n", part.beta_n, part.tau_n, -1)):
+        # current transfer with one pole and one zero: (1 + s tau) u = beta (1 + s zero) i
+        for side, beta, tau, zero, sign in (("p", part.beta_p, part.tau_p, part.zero_p, 1),
+                                            ("n", part.beta_n, part.tau_n, part.zero_n, -1)):
             u, branch = idx["u" + side, j], idx["i" + side, j]
             g[u, u] += 1
             c[u, u] += tau
             g[u, branch] -= beta
+            c[u, branch] -= beta * zero
             g[z, u] -= sign
 
         # z node: conductance, parasitic capacitance, and the drawn capacitor behind rz
@@ -250,8 +254,9 @@ def spice_netlist(ladder, title="linearised cdba ladder"):
     if ladder.source_c:
         lines.append(f"csrc p1 0 {ladder.source_c:.6g}")
     for j, part in enumerate(ladder.cdba, start=1):
-        for side, rin, lin, beta, tau, sign in (("p", part.rin_p, part.lin_p, part.beta_p, part.tau_p, 1),
-                                                 ("n", part.rin_n, part.lin_n, part.beta_n, part.tau_n, -1)):
+        for side, rin, lin, beta, tau, zero, sign in (
+                ("p", part.rin_p, part.lin_p, part.beta_p, part.tau_p, part.zero_p, 1),
+                ("n", part.rin_n, part.lin_n, part.beta_n, part.tau_n, part.zero_n, -1)):
             lines.append(f"v{side}{j} {side}{j} {side}{j}a 0")
             lines.append(f"r{side}{j} {side}{j}a {side}{j}b {max(rin, 1e-9):.6g}")
             lines.append(f"l{side}{j} {side}{j}b 0 {lin:.6g}" if lin else f"r{side}{j}l {side}{j}b 0 1e-9")
@@ -260,6 +265,12 @@ def spice_netlist(ladder, title="linearised cdba ladder"):
             lines.append(f"ru{side}{j} u{side}{j} 0 1")
             if tau:
                 lines.append(f"cu{side}{j} u{side}{j} 0 {tau:.6g}")
+            if zero:
+                # the zero: beta i on a node, its derivative through a capacitor into an ammeter, added into u
+                lines.append(f"hq{side}{j} q{side}{j} 0 v{side}{j} {beta:.9g}")
+                lines.append(f"cq{side}{j} q{side}{j} r{side}{j}q {abs(zero):.6g}")
+                lines.append(f"vr{side}{j} r{side}{j}q 0 0")
+                lines.append(f"fz{side}{j} 0 u{side}{j} vr{side}{j} {1 if zero > 0 else -1}")
             direction = "0 z{0}".format(j) if sign > 0 else "z{0} 0".format(j)
             lines.append(f"g{side}{j} {direction} u{side}{j} 0 1")
         if part.gz:

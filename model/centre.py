@@ -15,10 +15,11 @@ TARGET = 1.982e6
 SCALE = (0.5, 0.6, 0.75, 0.9, 1.0)
 
 
-def sized(part, factor, kz, extra=1.0):
+def sized(part, delay, factor, kz, extra=1.0):
+    """Ladder with capacitors scaled by factor and rz = kz times the mean delay over each capacitor."""
     ideal = budget.ideal_caps(scale=SCALE)
     cap = tuple(c * factor for c in ideal)
-    mean = (part.tau_p + part.tau_n) / 2
+    mean = delay
     rz = tuple(kz * mean / (c + part.cpar) for c in cap)
     if extra != 1.0:
         grown = tuple((c + part.cpar) * extra - part.cpar for c in cap)
@@ -28,11 +29,11 @@ def sized(part, factor, kz, extra=1.0):
                          load_c=2e-12, load_r=1.5e3)
 
 
-def centred(part, kz):
+def centred(part, delay, kz):
     low, high = 0.4, 1.6
     for _ in range(40):
         middle = (low + high) / 2
-        if budget.corner(sized(part, middle, kz)) > TARGET:
+        if budget.corner(sized(part, delay, middle, kz)) > TARGET:
             low = middle
         else:
             high = middle
@@ -57,19 +58,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     values = corners.block_values("tt", args.out)
     part = corners.ladder_at(values, (1e-12,) * 5, (0.0,) * 5, SCALE).cdba[0]
+    # the delay of each path is taken from its phase at 2 MHz
+    delay = (values["tau_p_ns"] + values["tau_n_ns"]) / 2 * 1e-9
 
     best = None
     for step in range(0, 9):
         kz = args.kz or 0.8 + 0.05 * step
-        factor = centred(part, kz)
-        deviation = budget.passband_deviation(sized(part, factor, kz))
+        factor = centred(part, delay, kz)
+        deviation = budget.passband_deviation(sized(part, delay, factor, kz))
         if best is None or deviation < best[2]:
             best = (kz, factor, deviation)
     kz, factor, deviation = best
     extra = 1.0
     if args.measured and args.drawn_for:
         extra = args.measured / args.drawn_for
-    ladder = sized(part, factor, kz, extra)
+    ladder = sized(part, delay, factor, kz, extra)
     print(f"kz = {kz:.2f}  factor = {factor:.4f}  transistor correction = {extra:.4f}  "
           f"model passband = {deviation:.3f} dB  model corner = {budget.corner(ladder) / 1e6:.4f} MHz")
     for j, (c, r) in enumerate(zip(ladder.cap, ladder.rz), start=1):

@@ -59,9 +59,20 @@ def block_values(corner, folder):
     return {key.strip(): float(value) for key, value in (item.split("=") for item in line.split(":", 1)[1].split(","))}
 
 
+def pole_and_zero(tau, magnitude, f=2e6):
+    """Pole and zero time constants of a first-order section with the measured phase and magnitude at f."""
+    omega = 2 * math.pi * f
+    phase = -math.atan(omega * tau)
+    pole = (math.cos(phase) - 1 / magnitude) / math.sin(phase) / omega
+    zero = magnitude * (math.sin(phase) + omega * pole * math.cos(phase)) / omega
+    return pole, zero
+
+
 def ladder_at(values, cap, rz, scale):
-    part = budget.Cdba(beta_p=values["beta_p"], beta_n=values["beta_n"], tau_p=values["tau_p_ns"] * 1e-9,
-                       tau_n=values["tau_n_ns"] * 1e-9, alpha=values["alpha"], rin_p=values["rin_p_ohm"],
+    tau_p, zero_p = pole_and_zero(values["tau_p_ns"] * 1e-9, values.get("mag_p", 0) or 1 / math.hypot(1, 4e6 * math.pi * values["tau_p_ns"] * 1e-9))
+    tau_n, zero_n = pole_and_zero(values["tau_n_ns"] * 1e-9, values.get("mag_n", 0) or 1 / math.hypot(1, 4e6 * math.pi * values["tau_n_ns"] * 1e-9))
+    part = budget.Cdba(beta_p=values["beta_p"], beta_n=values["beta_n"], tau_p=tau_p, tau_n=tau_n, zero_p=zero_p,
+                       zero_n=zero_n, alpha=values["alpha"], rin_p=values["rin_p_ohm"],
                        lin_p=values["lin_p_uh"] * 1e-6, rin_n=values["rin_n_ohm"], lin_n=values["lin_n_uh"] * 1e-6,
                        gz=values["gz_us"] * 1e-6, cpar=values["cpar_pf"] * 1e-12, rout=values["rout_ohm"],
                        lout=values["lout_uh"] * 1e-6)

@@ -4,12 +4,19 @@ PYTHON ?= python3
 
 leaf := current_sensor subtractor follower bias
 netlists := $(addprefix build/netlist/,$(addsuffix .spice,$(leaf)))
+osdi := build/model/cdba.osdi
 
-.PHONY: all netlist test pytest signoff main budget clean
+.PHONY: all netlist model test pytest signoff main budget clean
 
-all: netlist
+all: netlist model
 
 netlist: $(netlists)
+
+model: $(osdi)
+
+$(osdi): model/cdba.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # xschem needs its own folder under HOME, and runs started in the same second share undo files
 build/netlist/%.spice: cells/%.sch
@@ -22,7 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; SIGNOFF OPEN passes with its open items printed
-signoff: netlist
+signoff: netlist model
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config; done
 	@echo "open items (signoff/pending):"; grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
@@ -33,11 +40,11 @@ clean:
 	rm -rf build
 
 # the whole filter at tt: its response, printed and drawn
-main: netlist
+main: netlist model
 	signoff sim signoff/cumlad.toml ac --corner tt --samples 0 --out build/main
 	$(PYTHON) benches/plot.py build/main/spec/ac/tt/response.txt doc/response_tt.png \
 		--title "Cumlad, schematic, tt (make main)"
 
 # error budget from the block bench at the four corners
-budget: netlist
+budget: netlist model
 	$(PYTHON) model/corners.py --out build/budget

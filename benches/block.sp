@@ -44,9 +44,10 @@ let w_mv = 1000 * (v(w) - v(vref))
 let p_mv = 1000 * (v(p) - v(vref))
 let n_mv = 1000 * (v(n) - v(vref))
 let z_v = v(z)
+let vref_v = v(vref)
 let iz_offset_na = 1e9 * i(vz)
 let r_factor = 1 / (i(vrt) * -20e3)
-print w_mv p_mv n_mv z_v iz_offset_na r_factor
+print w_mv p_mv n_mv z_v vref_v iz_offset_na r_factor
 
 * p path: z current per sensor current
 ac lin 20 100k 2meg

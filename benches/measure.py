@@ -145,7 +145,9 @@ def startup_figures(data):
     ramp = crossing(time, vdd, 0.9 * supply)
     off = crossing(time, enable, supply / 2, rising=False, after=ramp)
     on = crossing(time, enable, supply / 2, rising=True, after=off)
-    supply_settle = max(settle_time(time, current, ramp, off) for current in currents)
+    # the supply's window stops short of the enable's falling edge, whose first samples already move
+    guard = 0.02 * (off - ramp)
+    supply_settle = max(settle_time(time, current, ramp, off - guard) for current in currents)
     enable_settle = max(settle_time(time, current, on, np.nextafter(time[-1], np.inf)) for current in currents)
     return {"settle_us": 1e6 * max(supply_settle, enable_settle), "settle_supply_us": 1e6 * supply_settle,
             "settle_enable_us": 1e6 * enable_settle, "vref_peak_ua": 1e6 * float(np.max(np.abs(vref_current))),

@@ -12,17 +12,17 @@ xbias vdd 0 vref en vbp vcg off vcgr vcp bias
 vxr vcgr vcg dc 0 ac 0
 ixr 0 vcgr dc 0 ac 0
 
-* the other four cdba's gates on vcg and vbp: 16 M1-sized gates, 14 I_B units, 6 I_F units' worth
+* the other four cdba's gates on vcg and vbp: 16 M1-sized gates and about 20 I_B sources
 .subckt gate_loads vdd vss vcg vbp
-xm1 dn1 vcg vin vss sg13_lv_nmos w=80u l=1u ng=16 m=16
-xmb dp vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=20
+xm1 dn1 vcg vin vss sg13_lv_nmos w=100u l=1u ng=20 m=16
+xmb dp vbp vdd vdd sg13_lv_pmos w=25u l=4u ng=5 m=20
 vdn dn1 vss 0.45
 vdp dp vss 0.45
 vin vin vss {vref}
 .ends gate_loads
 xloads vdd 0 vcg vbp gate_loads
 
-* cdba1's inputs: p1 on the bus, n1 fed from w1 and w2 through 10 and 12 kOhm
+* cdba1's inputs: p1 on the bus, n1 fed from w1 and w2 through 9 and 12 kOhm
 xsp vdd 0 p1 yp gp vcg vbp off current_sensor
 vxp gp yp dc 0 ac 0
 ixp 0 gp dc 0 ac 0
@@ -35,7 +35,7 @@ vxn gn yn dc 0 ac 0
 ixn 0 gn dc 0 ac 0
 vw1 w1 0 {vref}
 vw2 w2 0 {vref}
-xr1t w1 n1 0 rppd w=2u l=77.11u b=0 m=1
+xr1t w1 n1 0 rppd w=2u l=69.38u b=0 m=1
 xr21 w2 n1 0 rppd w=2u l=92.59u b=0 m=1
 
 * the subtractor loads both y nodes; z is held near its level

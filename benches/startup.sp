@@ -15,8 +15,8 @@ xbias vdd 0 vref en vbp vcg off vcg vcp bias
 
 * the other four cdba's gates on vcg and vbp
 .subckt gate_loads vdd vss vcg vbp
-xm1 dn1 vcg vin vss sg13_lv_nmos w=80u l=1u ng=16 m=16
-xmb dp vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=20
+xm1 dn1 vcg vin vss sg13_lv_nmos w=100u l=1u ng=20 m=16
+xmb dp vbp vdd vdd sg13_lv_pmos w=25u l=4u ng=5 m=20
 vdn dn1 vss 0.45
 vdp dp vss 0.45
 vin vin vss {vref}
@@ -28,8 +28,8 @@ ibus vrefbus p dc 0
 rbus p vrefbus 1meg
 cbus p vrefbus 2p
 xdut vddc 0 p n z w vcg vcp vbp off cdba
-xr1t w n 0 rppd w=2u l=77.11u b=0 m=1
-xr12 w p2 0 rppd w=2u l=77.11u b=0 m=1
+xr1t w n 0 rppd w=2u l=69.38u b=0 m=1
+xr12 w p2 0 rppd w=2u l=69.38u b=0 m=1
 vp2 p2 0 {vref}
 vw2 w2 0 {vref}
 xr21 w2 n 0 rppd w=2u l=92.59u b=0 m=1
@@ -40,6 +40,8 @@ xcz zc 0 cap_cmim w=52.49u l=52.49u m=1
 xsense sd vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=1
 vsense sd 0 0.45
 
+* the operating point at zero supply does not converge at slow_cold without a path to ground at every node
+.option rshunt=1e12
 .tran 20n {ton + 30u}
 
 .control

@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 240 750 0 0 {name=l79 lab=off}
 N 320 750 360 750 {lab=vss}
 C {devices/lab_pin.sym} 360 750 2 0 {name=l80 lab=vss}
 T {amplifier off when disabled} 240 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=MPR l=4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=MPR l=4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 720 620 690 {lab=vdd}
 C {devices/lab_pin.sym} 620 690 3 0 {name=l81 lab=vdd}
 N 620 780 620 810 {lab=yr}
@@ -226,8 +226,8 @@ N 580 750 540 750 {lab=vbp}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l83 lab=vbp}
 N 620 750 660 750 {lab=vdd}
 C {devices/lab_pin.sym} 660 750 2 0 {name=l84 lab=vdd}
-T {unit, I_B as in the stages} 540 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MN1R l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.25 units, as the stages' I_B source} 540 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MN1R l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 720 920 690 {lab=yr}
 C {devices/lab_pin.sym} 920 690 3 0 {name=l85 lab=yr}
 N 920 780 920 810 {lab=x}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 840 750 0 0 {name=l87 lab=vcgr}
 N 920 750 960 750 {lab=vss}
 C {devices/lab_pin.sym} 960 750 2 0 {name=l88 lab=vss}
 T {same device as M1} 840 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MN2R l=5u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MN2R l=5u w=27.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 720 1220 690 {lab=x}
 C {devices/lab_pin.sym} 1220 690 3 0 {name=l89 lab=x}
 N 1220 780 1220 810 {lab=vss}
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 1140 1000 0 0 {name=l115 lab=vbp}
 N 1220 1000 1260 1000 {lab=vdd}
 C {devices/lab_pin.sym} 1260 1000 2 0 {name=l116 lab=vdd}
 T {unit load} 1140 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNG l=5u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNG l=5u w=27.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 970 1520 940 {lab=vcg}
 C {devices/lab_pin.sym} 1520 940 3 0 {name=l117 lab=vcg}
 N 1520 1030 1520 1060 {lab=vss}

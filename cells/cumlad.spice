@@ -1,6 +1,6 @@
 * cumlad: five cdba in a leapfrog ladder, one bias cell
 * node scaling keeps every w within vref +- 80 mV at full scale: the resistors leaving w_j are
-* k_j * 20 kOhm and z_j's capacitor is C_j / k_j, with k = 0.5, 0.6, 0.75, 0.9, 1
+* k_j * 20 kOhm and z_j's capacitor is C_j / k_j, with k = 0.45, 0.6, 0.75, 0.9, 1
 .subckt cumlad vdd vss vref en iin out
 xbias vdd vss vref en vbp vcg off vcg vcp bias
 
@@ -12,9 +12,9 @@ x4 vdd vss p4 n4 z4 w4 vcg vcp vbp off cdba
 x5 vdd vss p5 n5 z5 out vcg vcp vbp off cdba
 
 * rppd 2 um wide: l = (R - 35 Ohm) / 129.22 Ohm/um at tt
-* w1, 10 kOhm: source termination and into cdba2
-xr1t w1 n1 vss rppd w=2u l=77.11u b=0 m=1
-xr12 w1 p2 vss rppd w=2u l=77.11u b=0 m=1
+* w1, 9 kOhm: source termination and into cdba2
+xr1t w1 n1 vss rppd w=2u l=69.38u b=0 m=1
+xr12 w1 p2 vss rppd w=2u l=69.38u b=0 m=1
 * w2, 12 kOhm
 xr21 w2 n1 vss rppd w=2u l=92.59u b=0 m=1
 xr23 w2 p3 vss rppd w=2u l=92.59u b=0 m=1
@@ -28,18 +28,18 @@ xr45 w4 p5 vss rppd w=2u l=139.02u b=0 m=1
 xr54 out n4 vss rppd w=2u l=154.5u b=0 m=1
 xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
-* z capacitors, top plate toward z, each behind rz whose zero cancels the mean delay of the p and n paths
-* C_j = C_spec,j / k_j * 2.000 / 1.982 * alpha * beta * k - C_par
-xrz1 z1 zc1 vss rppd w=2u l=33.11u b=0 m=1
-xc1 zc1 vss cap_cmim w=55.75u l=55.75u m=1
-xrz2 z2 zc2 vss rppd w=2u l=15.26u b=0 m=1
-xc2 zc2 vss cap_cmim w=82.34u l=82.34u m=1
-xrz3 z3 zc3 vss rppd w=2u l=15.44u b=0 m=1
-xc3 zc3 vss cap_cmim w=81.88u l=81.88u m=1
-xrz4 z4 zc4 vss rppd w=2u l=22.88u b=0 m=1
-xc4 zc4 vss cap_cmim w=67.23u l=67.23u m=1
-xrz5 z5 zc5 vss rppd w=2u l=64.67u b=0 m=1
-xc5 zc5 vss cap_cmim w=39.43u l=39.43u m=1
+* z capacitors, top plate toward z, each behind rz whose zero cancels 1.1 times the mean delay of the p and n paths
+* sized by model/centre.py from the block bench at tt, then scaled once so that the transistors sit at 1.98 MHz at tt
+xrz1 z1 zc1 vss rppd w=2u l=25.71u b=0 m=1
+xc1 zc1 vss cap_cmim w=58.55u l=58.55u m=1
+xrz2 z2 zc2 vss rppd w=2u l=13.15u b=0 m=1
+xc2 zc2 vss cap_cmim w=82.05u l=82.05u m=1
+xrz3 z3 zc3 vss rppd w=2u l=13.30u b=0 m=1
+xc3 zc3 vss cap_cmim w=81.59u l=81.59u m=1
+xrz4 z4 zc4 vss rppd w=2u l=19.72u b=0 m=1
+xc4 zc4 vss cap_cmim w=66.99u l=66.99u m=1
+xrz5 z5 zc5 vss rppd w=2u l=55.49u b=0 m=1
+xc5 zc5 vss cap_cmim w=39.26u l=39.26u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f

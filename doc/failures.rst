@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each failure met while designing Cumlad, with its cause and its fix. Open ones are also listed in signoff/pending.
+Each failure met while designing Cumlad, with its cause and its fix. Open ones are also listed in signoff/pending. The figures are from ``signoff sim`` runs of the benches named, at the revision of the time.
 
 Subtractor output conductance and offset
 ----------------------------------------
 
-The first subtractor had a plain PMOS mirror M4 to M5. Its z conductance was 1.2 to 2.0 uS, and the offset current at z reached 0.33 uA, because M4's Vsd is its own Vsg while M5's is vdd - z, and vdd moves by 240 mV over the corners. The whole filter showed -8.6 mV of systematic offset at slow_cold and 14.1 mV at fast_cold, and the mismatch row reached -19.8 mV. The fix is a low-voltage cascode on both sides (M4c, M5c, gate vcp from the bias cell, bulk on source), which holds M4 and M5 at the same Vsd. The systematic offset fell to -3.3 mV at slow_cold and the conductance to 0.4 to 0.75 uS.
+The first subtractor had a plain PMOS mirror M4 to M5. Its z conductance was 1.2 to 2.0 uS, and the offset current at z reached 0.33 uA, because M4's Vsd is its own Vsg while M5's is vdd - z, and vdd moves by 240 mV over the corners. The whole filter showed -8.6 mV of systematic offset at slow_cold and 14.1 mV at fast_cold, and the mismatch row reached -19.8 mV. The fix is a low-voltage cascode on both sides (M4c, M5c, gate vcp from the bias cell), which holds M4 and M5 at the same Vsd. The systematic offset fell to -3.3 mV at slow_cold and the conductance to 0.4 to 0.75 uS.
 
 Stopband lost through vcp
 -------------------------
@@ -21,17 +21,32 @@ The plan's vcg loop sensed the replica's shunt current with its input tied to th
 THD at the slow corners
 -----------------------
 
-THD is -39.9 dB at tt, -33.3 dB at slow_cold and -28.5 dB at slow_hot, dominated by the second harmonic, which already shows at w1 (-42 dB at tt). The input sensor's M1 has only Vgs2 - vref of drain-source voltage, 0.06 to 0.2 V, and at the negative peak of its current it leaves saturation by 16 to 41 mV, so the sensor's loop gain falls and its input resistance rises on one half-cycle. The bus input p1 then carries -16 dB of second harmonic on its 3.7 mVpp, and each inner input turns its own distorted voltage into a current error through its resistor. A level shift between y and M2's gate would give M1 about 0.1 V more, but an rppd with a sink current adds the sink's noise to the signal path amplified by gm2 times the shift resistor. Open.
+The first cut gave -39.9 dB at tt, -33.3 dB at slow_cold and -28.5 dB at slow_hot, almost all second harmonic, growing stage by stage from w1. Runs with ideal parts in place of each block separated three sources: the p path's PMOS mirror, whose M4 and M5 had 13 mV of Vds - Vdsat at rest and went 36 to 40 mV into triode at the signal's crest at the slow corners; the input sensors, whose M1 has only Vgs2 - vref of drain-source voltage and leaves saturation at the negative peak of its current, so each input's voltage carries -15 to -17 dB of second harmonic; and the capacitance on y and on the mirror's gate, charged by y's distorted swing, which grows with frequency. The follower and the sampling load were not a cause (-56 dB with ideal sensors and subtractor).
+
+- Attempt 1: M6 in an isolated p-well (for the corner spread) took the follower's body-effect nonlinearity out as well: -41.4, -36.0, -34.4 and -42.0 dB at tt, slow_cold, slow_hot and fast_cold.
+- Attempt 2: the PMOS mirror at W/L 32 and its cascodes wider with their bulk on vdd, so that both keep saturation at the crest: -42.2, -43.5, -40.5 and -40.8 dB, with thin margins.
+- Attempt 3: a level shift between y and M2's gate for M1's headroom (a 35 kOhm rppd carrying I_B/8, bypassed by 2 pF) gave -46.8 dB at tt but -39.4 dB at slow_hot, moved the inputs 2 to 5 mV above vref because the replica has no such shift, raised L_in by up to 45% and cut the sensor's phase margin to 51 degrees. It was not kept.
+- Attempt 4: every signal-path current 1.25 times larger, at the same current densities (I_B sources, M1, M2 and their copies, the mirror and the replica), with the mirror shortened to L = 1.25 um for the corner spread: -45.3, -45.1, -42.4 and -44.5 dB. Power rose from 1.04 to 1.22 mW at tt and output noise from 254 to 319 uVrms at slow_hot, over the stretch row's 300 uVrms. Kept.
+
+A scaling of 1.5 reached -44.6 dB at slow_hot and -47 dB elsewhere but put noise at 331 uVrms and the offset at fast_cold at 6.6 mV; the stretch row of -46 dB stays missed at every corner.
 
 Corner spread
 -------------
 
-The first cut spread from 1.594 MHz at slow_hot to 2.518 MHz at fast_cold, and after the subtractor's cascode from 1.593 to 2.509 MHz, a ratio of 1.576 where the passives alone give 1.526. The linear budget put the largest parts of the CDBA's own spread in the follower gain (M6's body effect, alpha 0.848 to 0.868), the current gains and the z conductance, each about 1%, and in the delays that the series resistors cancel at tt only.
+The first cut spread from 1.594 MHz at slow_hot to 2.518 MHz at fast_cold, a ratio of 1.579 where the passives alone give 1.526, so the corner row missed at one end whatever the centre.
 
 - Attempt 1: the centre moved from 1.977 to 1.999 MHz. slow_hot and the mismatch row came inside the range, fast_cold stayed out at 2.534 MHz.
-- Attempt 2: M6 was put in an isolated p-well with its body on w. alpha rose to 0.953 and its spread over the corners fell, and the series resistors were sized again (kz = 1.1 of the mean delay). The corner now runs from 1.604 MHz at slow_hot to 2.493 MHz at fast_cold, inside the range at every corner, and the mismatch row's least sample is 1.601 MHz. The margins at both ends are under 0.5%.
+- Attempt 2: M6 in an isolated p-well with its body on w. alpha rose to 0.953 and its spread over the corners fell, and the corner ran from 1.604 MHz at slow_hot to 2.493 MHz at fast_cold, inside the range with under 0.5% to spare at each end.
+- Attempt 3: the subtractor's PMOS mirror shortened from 2.5 to 1.25 um at the same W/L. Its delay follows Cox and the PMOS mobility rather than the filter's R times C, and at fast_cold it had grown 3.5% against the series resistors that cancel it. The corner now runs from 1.616 to 2.475 MHz (ratio 1.532), with 1% to spare at each end.
 
-The passband is very sensitive to the series resistors. With kz = 1.0, 1.1 and 1.2 of the mean delay the passband deviation at tt was 0.54, 0.09 and 0.30 dB.
+The passband is sensitive to the series resistors. With rz at 1.0, 1.1 and 1.2 times the mean delay, the passband deviation at tt was 0.54, 0.09 and 0.30 dB.
+
+Budget against the transistors
+------------------------------
+
+The first error budget modelled each current path as a single pole with the path's phase at 2 MHz, and put the corner 4.6% below the transistors' at tt. The p path is flatter than that pole (0.98 of its DC gain at 2 MHz, where the pole gives 0.96), because its delay is spread over the sensor and the mirror. Each path is now a pole and a zero fitted to both its phase and its magnitude, which brought the budget within 0.6% of the transistors at every corner and made the sizing script's choice of rz the transistors' best too.
+
+The first Verilog-A ladder tied the models' reference to the vref pin, which sits behind 1 kOhm, and so coupled the five stages; it read 2.6% low at slow_cold. The reference is now an ideal node at vref's level, as the transistors' inputs return their currents to vss, and the model holds within 0.8% at every corner.
 
 Follower swing at w1
 --------------------
@@ -41,7 +56,7 @@ With equal 20 kOhm resistors, w1 swings +-158 mV near the corner, and at its tro
 Sampling kick at the output follower
 ------------------------------------
 
-With a full-scale tone at 2.4 MHz, M6 of cdba5 dips 19.7 mV into triode at fast_cold. With the sampling switch held on instead of clocked, the same stage keeps 79 mV, so the dip comes from the charge that the 2 pF hold capacitor draws at each clock edge. Open.
+With a full-scale tone at 2.4 MHz, M6 of cdba5 dipped 19.7 mV into triode at fast_cold. With the sampling switch held on instead of clocked, the same stage kept 79 mV, so the dip comes from the charge that the 2 pF hold capacitor draws at each clock edge. After the changes for THD and the corner, the same run leaves 0.4 mV at fast_cold and 8.6 mV for M7 at slow_hot, so the row is met with almost no margin. w1's node scale was lowered from 0.5 to 0.45 on the way, because M7 of cdba1 had reached -0.1 mV at slow_hot.
 
 Holding y until vcg is up
 -------------------------

@@ -12,7 +12,7 @@ import budget
 import corners
 
 TARGET = 1.982e6
-SCALE = (0.5, 0.6, 0.75, 0.9, 1.0)
+SCALE = (0.45, 0.6, 0.75, 0.9, 1.0)
 
 
 def sized(part, delay, factor, kz, extra=1.0):

@@ -21,12 +21,12 @@ CMIM_EDGE_PF = 4.0e-5           # per um of perimeter
 
 # device areas (W, L in um) that set the offset, as drawn in the cells, with a gm/Id for each (1/V)
 PAIRS = {
-    "I_B sources p against n": ("pmos", 20, 4, 8.0),
-    "M2 against its copy M3, p": ("nmos", 22, 5, 12.0),
-    "M4 against M5": ("pmos", 40, 2.5, 12.0),
-    "M2 against its copy M3, n": ("nmos", 22, 5, 12.0),
+    "I_B sources p against n": ("pmos", 25, 4, 8.0),
+    "M2 against its copy M3, p": ("nmos", 27.5, 5, 12.0),
+    "M4 against M5": ("pmos", 50, 1.25, 12.0),
+    "M2 against its copy M3, n": ("nmos", 27.5, 5, 12.0),
 }
-INPUT_DEVICE = ("nmos", 80, 1)   # M1 against the replica's M1
+INPUT_DEVICE = ("nmos", 100, 1)   # M1 against the replica's M1
 
 
 def rppd(length_um):
@@ -107,9 +107,9 @@ def main(argv=None):
         figures = budget.summary(ladder)
         figures["values"] = values
         rows[corner] = figures
-    # I_B per corner from the bias cell's law, for the offset at slow_cold where the mismatch row is judged
+    # the stages' I_B at slow_cold (1.25 units of 16.8 uA), where the mismatch row is judged
     systematic, sigma, current_sigma, voltage = offset_terms(ladder_at(rows["slow_cold"]["values"], cap, rz, scale),
-                                                             rows["slow_cold"]["values"], 16.8e-6)
+                                                             rows["slow_cold"]["values"], 21.0e-6)
     ratio = rows["fast_cold"]["corner_factor"] / rows["slow_hot"]["corner_factor"]
 
     print(f"{'corner':10} {'f3db MHz':>9} {'D':>7} {'passband dB':>12} {'10 MHz dB':>10} {'DC Ohm':>8}")

@@ -160,3 +160,13 @@ def test_repeated_loop_takes_the_least_margin(first, second):
     assert figures["sensor_ugf_mhz"] == (1.0 if first == 50.0 else 2.0)
     assert figures["sensor1_pm_deg"] == first and figures["sensor2_pm_deg"] == second
     assert figures["follower_pm_deg"] == 80.0
+
+
+def test_startup_window_stops_before_the_enable_edge():
+    record = startup_record()
+    time = record[:, 0]
+    # the enable falls over 50 ns and the current starts to fall with it, before the half-supply crossing
+    record[:, 2] = np.where((time > 40e-6) & (time < 40.05e-6), 1.2 * (1 - (time - 40e-6) / 0.05e-6), record[:, 2])
+    record[:, 5] = np.where((time > 39.99e-6) & (time <= 40e-6), 13e-6, record[:, 5])
+    figures = measure.startup_figures(record)
+    assert figures["settle_supply_us"] == pytest.approx(1.6, abs=0.05)

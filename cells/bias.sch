@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 1820 1270 2 0 {name=l200 lab=vdd}
 C {devices/lab_pin.sym} 1820 1330 2 0 {name=l201 lab=vcp}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l202 lab=vcp}
 C {devices/lab_pin.sym} 1820 1300 2 0 {name=l203 lab=vdd}
-T {a fifth of the subtractor's cascode, so its mirror keeps about 0.2 V of Vsd} 1840 1240 0 0 0.2 0.2 {}
+T {a tenth of the subtractor's cascode in W at 0.8 of its current, so M4 and M5 keep about 0.2 V of Vsd} 1840 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MNV l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1470 2 0 {name=l204 lab=vcp}
 C {devices/lab_pin.sym} 1820 1530 2 0 {name=l205 lab=vss}

@@ -62,7 +62,7 @@ doc/response_tt.png is written by `make main`.
 
 ## Setting up
 
-The project needs ngspice 45, xschem, OpenVAF, GNU make, Python 3 with the packages in requirements.txt, the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command that judges the benches against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. Cumlad's runs end SIGNOFF OPEN while signoff/pending lists open items.
+The project needs ngspice 45, xschem, OpenVAF, GNU make, Python 3 with the packages in requirements.txt, the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command that judges the benches against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. The parts listed in signoff/pending under keys of the project's own (the drawn CDBA and what comes with it) are not judged by that verdict yet.
 
     make main     # netlists the cells and runs the whole filter at tt; prints its response and writes doc/response_tt.png
     make test     # the Python tests, then signoff run on every configuration in signoff/, then the open items

@@ -69,3 +69,6 @@ Bench faults
 - The first stab and block benches held z with a servo of unlimited gain, and ngspice found a second solution with z at 6.7 kV, where M6 is a closed switch. The servo's output is now limited to 0.4 to 0.8 V, with a nodeset.
 - The first gate loads that stand in for the other four CDBAs on vcg had their sources on the vref pin and drew 10 uA from it. They now have their own sources.
 - The startup bench first reported the vref source's whole current, which includes the bus capacitor's charging current; it now reads an ammeter in series with the pin alone.
+- The startup bench's operating point at zero supply did not converge at slow_cold once the input stage grew ("timestep too small"). The deck now gives every node 1 TOhm to ground (.option rshunt=1e12), which carries under a picoampere.
+- The startup measurement's supply window ended at the enable's half-supply crossing, so a sample on the falling edge, where the currents already drop, could fail the flatness check at fast_cold. The window now stops 2% of its length short of the edge, and a test holds that case.
+- The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.

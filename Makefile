@@ -6,11 +6,15 @@ leaf := current_sensor subtractor follower bias
 netlists := $(addprefix build/netlist/,$(addsuffix .spice,$(leaf)))
 osdi := build/model/cdba.osdi
 
-.PHONY: all netlist model test pytest signoff main budget clean
+.PHONY: all netlist model test pytest signoff main budget crossings clean
 
 all: netlist model
 
-netlist: $(netlists)
+netlist: $(netlists) build/netlist/cdba.spice
+
+# the drawn cdba's schematic: its three leaves without their estimated wire loads, then cdba itself
+build/netlist/cdba.spice: $(addprefix build/netlist/,current_sensor.spice subtractor.spice follower.spice) cells/cdba.spice
+	grep -hv '^C_wire' $^ > $@
 
 model: $(osdi)
 
@@ -45,6 +49,12 @@ main: netlist model
 	$(PYTHON) benches/plot.py build/main/spec/ac/tt/response.txt doc/response_tt.png \
 		--title "Cumlad, schematic, tt (make main)"
 
-# error budget from the block bench at the four corners
+# error budget from the block bench over the crossing grid: D's spread by term
 budget: netlist model
 	$(PYTHON) model/corners.py --out build/budget
+
+# the short benches over the crossing grid, recorded in doc/crossings.rst whatever they show
+crossings: netlist model
+	$(PYTHON) model/crossings.py --out build/crossings
+
+-include layout/layout.mk

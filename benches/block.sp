@@ -25,8 +25,8 @@ xdut vdd 0 p n z w vcg vcp vbp off cdba
 gservo 0 servo vref w 1
 rservo servo 0 1e9
 cservo servo 0 1
-bservo zs 0 v = min(max(v(servo), 0.4), 0.8)
-.nodeset v(servo)=0.6
+bservo zs 0 v = min(max(v(servo), 0.3), 0.8)
+.nodeset v(servo)=0.55
 vz z zs dc 0 ac 0
 
 * passives against their nominal values

@@ -56,8 +56,8 @@ xload w vdd 0 sample_load
 gservo 0 servo vref w 1
 rservo servo 0 1e9
 cservo servo 0 1
-bservo z 0 v = min(max(v(servo), 0.4), 0.8)
-.nodeset v(servo)=0.6
+bservo z 0 v = min(max(v(servo), 0.3), 0.8)
+.nodeset v(servo)=0.55
 
 .control
 set wr_singlescale

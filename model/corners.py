@@ -1,4 +1,4 @@
-"""Error budget at each corner from the block bench: corner factor D, passband, offset."""
+"""Error budget over the crossing grid from the block bench: corner factor D by term, passband, offset."""
 
 import argparse
 import json
@@ -6,12 +6,14 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import budget
+import grid
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+I_B_SLOW_COLD = 21.0e-6     # the stages' I_B at slow_cold, 1.25 units of 16.8 uA
 
 # kit passives at tt, fitted from two sizes each
 RPPD_END_OHM = 35.0
@@ -94,34 +96,73 @@ def offset_terms(ladder, values, i_b):
     return systematic, sigma, current_sigma, voltage
 
 
+TERMS = {
+    "delay with rz": ("tau_p", "tau_n", "zero_p", "zero_n", "rz"),
+    "delay alone": ("tau_p", "tau_n", "zero_p", "zero_n"),
+    "r_in": ("rin_p", "rin_n"),
+    "L_in": ("lin_p", "lin_n"),
+    "alpha": ("alpha",),
+    "beta": ("beta_p", "beta_n"),
+    "z node": ("gz", "cpar"),
+    "follower output": ("rout", "lout"),
+    "all but delay": ("rin_p", "rin_n", "lin_p", "lin_n", "alpha", "beta_p", "beta_n", "gz", "cpar", "rout", "lout"),
+}
+
+
+def term_factor(ladder, fields):
+    """D with only the named fields of the CDBA kept, the rest ideal."""
+    part = ladder.cdba[0]
+    kept = budget.Cdba(**{name: getattr(part, name) for name in fields if name != "rz"})
+    rz = ladder.rz if "rz" in fields else (0.0,) * 5
+    return budget.corner_factor(replace(ladder, cdba=(kept,) * 5, rz=rz))
+
+
+def spread(values):
+    return max(values) / min(values)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "budget"))
+    parser.add_argument("--workers", type=int, default=7)
     parser.add_argument("--json", help="write the figures here too")
     args = parser.parse_args(argv)
     cap, rz, scale = drawn()
-    rows = {}
-    for corner in CORNERS:
-        values = block_values(corner, args.out)
+    results = grid.run_all(["block"], args.out, args.workers)
+    rows, failed = {}, []
+    for (_, corner), (values, error) in results.items():
+        if error:
+            failed.append(f"{corner}: {error}")
+            continue
         ladder = ladder_at(values, cap, rz, scale)
         figures = budget.summary(ladder)
         figures["values"] = values
+        figures["terms"] = {name: term_factor(ladder, fields) for name, fields in TERMS.items()}
         rows[corner] = figures
-    # the stages' I_B at slow_cold (1.25 units of 16.8 uA), where the mismatch row is judged
-    systematic, sigma, current_sigma, voltage = offset_terms(ladder_at(rows["slow_cold"]["values"], cap, rz, scale),
-                                                             rows["slow_cold"]["values"], 21.0e-6)
-    ratio = rows["fast_cold"]["corner_factor"] / rows["slow_hot"]["corner_factor"]
+    if failed:
+        print("block bench failed at:\n  " + "\n  ".join(failed))
+        return 1
 
-    print(f"{'corner':10} {'f3db MHz':>9} {'D':>7} {'passband dB':>12} {'10 MHz dB':>10} {'DC Ohm':>8}")
+    print(f"{'point':16} {'f3db MHz':>9} {'D':>7} {'passband dB':>12} {'10 MHz dB':>10} {'DC Ohm':>8}")
     for corner, figures in rows.items():
-        print(f"{corner:10} {figures['corner_mhz']:9.4f} {figures['corner_factor']:7.4f} "
+        print(f"{corner:16} {figures['corner_mhz']:9.4f} {figures['corner_factor']:7.4f} "
               f"{figures['passband_dev_db']:12.3f} {figures['atten_10mhz_db']:10.1f} {figures['dc_gain_ohm']:8.0f}")
-    print(f"corner_ratio = {ratio:.4f}  (D_fast_cold / D_slow_hot, at most 1.024)")
+    factors = {corner: figures["corner_factor"] for corner, figures in rows.items()}
+    print(f"D from {min(factors.values()):.4f} ({min(factors, key=factors.get)}) to {max(factors.values()):.4f} "
+          f"({max(factors, key=factors.get)}): spread {spread(factors.values()):.4f}, at most 1.024")
+    print("spread of D by term, the rest ideal:")
+    for name in TERMS:
+        print(f"  {name:16} {spread([figures['terms'][name] for figures in rows.values()]):.4f}")
+
+    # offset at slow_cold, where the mismatch row is judged, with the stages' I_B there
+    cold = grid.point_name("ss", "wcs", 1.08, -40)
+    values = rows[cold]["values"]
+    systematic, sigma, current_sigma, voltage = offset_terms(ladder_at(values, cap, rz, scale), values, I_B_SLOW_COLD)
     print(f"offset_systematic_mv = {1e3 * systematic:.2f}  offset_sigma_mv = {1e3 * sigma:.2f}  "
           f"offset_bound_mv = {1e3 * (abs(systematic) + 3.2 * sigma):.2f}  (at most 20)")
     print(f"sigma per cdba at z = {1e9 * current_sigma:.0f} nA, input stage sigma = {1e3 * voltage:.2f} mV")
     if args.json:
-        Path(args.json).write_text(json.dumps({"rows": rows, "corner_ratio": ratio, "offset_systematic_mv": 1e3 * systematic,
+        Path(args.json).write_text(json.dumps({"rows": rows, "offset_systematic_mv": 1e3 * systematic,
                                                "offset_sigma_mv": 1e3 * sigma}, indent=1, default=float))
     return 0
 

@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-leaf := current_sensor subtractor follower bias
+leaf := current_sensor subtractor follower bias bus_switch
 netlists := $(addprefix build/netlist/,$(addsuffix .spice,$(leaf)))
 osdi := build/model/cdba.osdi
 

@@ -1,4 +1,4 @@
-* bias cell and cdba1 from a supply ramp of ramp_us, then an enable edge
+* bias cell, bus switch and cdba1 from a supply ramp of ramp_us, then an enable edge
 .include cells/cdba.spice
 .include benches/load.spice
 .param vref=0.27
@@ -23,10 +23,11 @@ vin vin vss {vref}
 .ends gate_loads
 xloads vdd 0 vcg vbp gate_loads
 
-* cdba1 with its bus, its termination and the resistor into cdba2
-ibus vrefbus p dc 0
-rbus p vrefbus 1meg
-cbus p vrefbus 2p
+* cdba1 with its bus behind the bus switch, its termination and the resistor into cdba2
+ibus vrefbus bus dc 0
+rbus bus vrefbus 1meg
+cbus bus vrefbus 2p
+xswitch vdd 0 en off vbp bus p bus_switch
 xdut vddc 0 p n z w vcg vcp vbp off cdba
 xr1t w n 0 rppd w=2u l=69.38u b=0 m=1
 xr12 w p2 0 rppd w=2u l=69.38u b=0 m=1
@@ -48,7 +49,7 @@ vsense sd 0 0.45
 set wr_singlescale
 run
 let ivref = i(vpin)
-let excursion = v(p) - v(vref)
+let excursion = v(bus) - v(vref)
 let ib = i(vsense)
 let icdba = -i(vddc)
 wrdata startup.txt v(vdd) v(en) ivref excursion ib icdba

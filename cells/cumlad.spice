@@ -4,8 +4,11 @@
 .subckt cumlad vdd vss vref en iin out
 xbias vdd vss vref en vbp vcg off vcg vcp bias
 
+* the bus reaches cdba1 only while its input stage regulates
+xin vdd vss en off vbp iin p1 bus_switch
+
 * ladder: p input, n input, z, w
-x1 vdd vss iin n1 z1 w1 vcg vcp vbp off cdba
+x1 vdd vss p1 n1 z1 w1 vcg vcp vbp off cdba
 x2 vdd vss p2 n2 z2 w2 vcg vcp vbp off cdba
 x3 vdd vss p3 n3 z3 w3 vcg vcp vbp off cdba
 x4 vdd vss p4 n4 z4 w4 vcg vcp vbp off cdba
@@ -47,6 +50,7 @@ cwire_w2 w2 vss 20f
 cwire_w3 w3 vss 20f
 cwire_w4 w4 vss 20f
 cwire_w5 out vss 20f
+cwire_p1 p1 vss 10f
 cwire_n1 n1 vss 10f
 cwire_p2 p2 vss 10f
 cwire_n2 n2 vss 10f

@@ -35,7 +35,7 @@ CAPACITORS = {
 }
 
 # isolated p-well of the follower: l and w in um, p-well, n-well
-ISOLBOX = ("xfol.xd1", 30, 12, "w vdd")
+ISOLBOX = {"xfol.xd1": (30, 12, "w vdd")}
 
 PORTS = "vdd vss p n z w vcg vcp vbp off".split()
 
@@ -67,8 +67,9 @@ ROWS = [
 ]
 
 SUPPLY = {"nmos": "vss", "pmos": "vdd"}
-PITCH = 0.8  # metal track pitch, 0.4 um lines
+PITCH = 0.8  # metal tracks, 0.4 um lines
 GAP = 0.4  # between finger units
+RING = 1.05  # isolbox ring beyond its p-well
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -109,17 +110,13 @@ def track(net, y, x, layer="Metal2"):
     tracks[layer, net, y] = min(low, x), max(high, x)
 
 
-def place_row(well, units, reference, x0, y0):
-    """Units side by side; source and drain tracks above the row, gate tracks below, a tie strip at the bottom."""
-    dummy = dict(zip(["pcell", "w", "l", "fingers", "nets"], DEVICES[reference]))
-    supply = SUPPLY.get(well, "vss")
-    tie = ISOLBOX[3].split()[0] if well == "isolbox" else supply
+def place_row(units, x0, y0, supply, tie, ends=False):
+    """Units side by side; source and drain tracks above, gate tracks below, ties below the row or at its ends."""
+    reference = DEVICES[next(name for name, _ in units if name != "dummy")]
 
     def device(name):
-        if name == "dummy":
-            return dummy["pcell"], dummy["w"] / dummy["fingers"], dummy["l"], [supply] * 3
-        pcell_name, w, l, fingers, nets = DEVICES[name]
-        return pcell_name, w / fingers, l, nets.split()
+        pcell_name, w, l, fingers, nets = reference if name == "dummy" else DEVICES[name]
+        return pcell_name, w / fingers, l, [supply] * 3 if name == "dummy" else nets.split()
 
     def span(name, fingers):
         return fingers * (device(name)[2] + 0.38) + 0.3
@@ -129,14 +126,12 @@ def place_row(well, units, reference, x0, y0):
     height = max(device(name)[1] for name, _ in units)
     length = sum(span(*unit) for unit in units) + GAP * (len(units) - 1)
 
-    # tie strip and the gate tracks below the devices
-    ends = well == "isolbox"
+    # tie strip and gate tracks
     if ends:
-        start, gate_y = x0 + 1.9, y0 + 0.6
+        start, gate_y = x0 + 2.1, y0 + 0.6
     else:
         start, gate_y = x0, y0 + 1.8
-        pcell("ptap1" if well == "nmos" else "ntap1", x0, y0, w=f"{length:.3f}u", l="1u")
-        track(tie, y0 + 0.5, x0 + length)
+        pcell("ptap1" if supply == "vss" else "ntap1", x0, y0, w=f"{length:.3f}u", l="1u")
         for i in range(int(length / 2)):
             square("Via1", x0 + 1 + 2 * i, y0 + 0.5, 0.19)
             track(tie, y0 + 0.5, x0 + 1 + 2 * i)
@@ -144,6 +139,7 @@ def place_row(well, units, reference, x0, y0):
     active = gate_y + PITCH * (len(gates) - 1) + 1.1
     side_tracks = {net: active + height + 0.6 + PITCH * i for i, net in enumerate(sides)}
 
+    # devices, with drain and source strips up and gate contacts down
     x = start
     for name, fingers in units:
         pcell_name, finger, l, (drain, gate, source) = device(name)
@@ -165,41 +161,46 @@ def place_row(well, units, reference, x0, y0):
             track(gate, y, xg)
         x += span(name, fingers) + GAP
 
+    # one implant over the row, since the devices' own pSD would leave notches
+    if supply == "vdd":
+        rect("pSD", start - 0.18, active - 0.3, x - GAP + 0.18, active + height + 0.3)
+
     if ends:
-        top_y = side_tracks[tie]
-        for xt in (x0 + 0.5, x - GAP + 0.6):
+        for xt in (x0 + 0.7, x - GAP + 0.6):
             pcell("ptap1", xt, active, w="0.8u", l=f"{height:.3f}u")
-            rect("Metal1", xt + 0.26, active + 0.15, xt + 0.54, top_y + 0.15)
-            square("Via1", xt + 0.4, top_y, 0.19)
-            track(tie, top_y, xt + 0.4)
-    return max(side_tracks.values()) + 0.6, x - GAP + (2 if ends else 0)
+            rect("Metal1", xt + 0.26, active + 0.15, xt + 0.54, side_tracks[tie] + 0.15)
+            square("Via1", xt + 0.4, side_tracks[tie], 0.19)
+            track(tie, side_tracks[tie], xt + 0.4)
+    return x - GAP + (1.4 if ends else 0), max(side_tracks.values()) + 0.6
 
 
 # rows
-y, right, wells = 0.0, 0.0, {}
+y, right, pmos = 0.0, 0.0, []
 for well, units in ROWS:
-    reference = next(name for name, _ in units if name != "dummy")
     if well == "isolbox":
-        name, l, w, nets = ISOLBOX
-        y += 4
-        base = y + 1.05
-        pcell("isolbox", 1.05, base, l=f"{l}u", w=f"{w}u", cont_ring="U")
-        end, x_end = place_row(well, units, reference, 1.05, base)
-        for i in range(int((l - 2.1) / 2)):
-            square("Via1", 1.05 + 1 + 2 * i, base - 0.54, 0.19)
-            track(nets.split()[1], base - 0.54, 1.05 + 1 + 2 * i)
-        y = base + w - 1.05 + 4
+        (l, w, nets), = ISOLBOX.values()
+        body, nwell = nets.split()
+        x0, y0 = RING, y + 4 + RING
+        pcell("isolbox", x0, y0, l=f"{l}u", w=f"{w}u", cont_ring="O")
+        x_end, top_y = place_row(units, x0, y0, "vss", body, ends=True)
+        # the p-well must enclose its active by 1.24 um of nBuLay, which reaches 0.65 um past it
+        if x_end + 0.59 > x0 + l - 2 * RING or top_y > y0 + w - 2 * RING:
+            raise ValueError(f"the follower does not fit its {l} x {w} um isolbox")
+        for i in range(int((l - 2 * RING) / 2)):
+            square("Via1", x0 + 1 + 2 * i, y0 - 0.54, 0.19)
+            track(nwell, y0 - 0.54, x0 + 1 + 2 * i)
+        y = y0 + w - RING + 4
     else:
-        end, x_end = place_row(well, units, reference, 0, y)
-        wells.setdefault(well, []).append((y, end))
-        y = end
+        x_end, top_y = place_row(units, 0, y, SUPPLY[well], SUPPLY[well])
+        if well == "pmos":
+            pmos.append((y, top_y, x_end))
+        y = top_y
     right = max(right, x_end)
 
-nwell = wells["pmos"]
-rect("NWell", -1, nwell[0][0] - 0.5, right + 1, nwell[-1][1])
+rect("NWell", -1, pmos[0][0] - 0.5, max(x_end for *_, x_end in pmos) + 1, pmos[-1][1])
 
 # spines: one metal3 line a net, right of the rows
-nets = list(dict.fromkeys(net for _, net, _ in tracks))
+nets = list(dict.fromkeys([*(net for _, net, _ in tracks), *(net for *_, plates in CAPACITORS.values() for net in plates.split())]))
 channel = right + 2
 spine = {net: channel + PITCH * i for i, net in enumerate(nets)}
 

@@ -51,7 +51,7 @@ def simulate(name, text, folder):
 
 
 def model_cells(values):
-    """cdba as the Verilog-A model, and a bias stand-in that holds the models' reference on vcg.
+    """cdba as the Verilog-A model, a bias stand-in that holds the models' reference on vcg, and the bus switch closed.
 
     The reference is an AC ground at vref's level: in the transistors the inputs' currents return to vss,
     so tying the models to the vref pin, which sits behind 1 kOhm, would couple the five stages."""
@@ -71,6 +71,9 @@ ncdba p n z w vcg cdba_measured
 .subckt bias vdd vss vref en vbp vcg off vcgr vcp
 vtie vcg vss {{vref}}
 .ends bias
+.subckt bus_switch vdd vss en off vbp bus in
+vclosed bus in 0
+.ends bus_switch
 """
 
 

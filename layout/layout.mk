@@ -1,0 +1,23 @@
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+klayout := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
+
+.PHONY: layout rules picture
+
+layout: build/gds/cdba.gds
+
+build/gds/cdba.gds: layout/cdba.py
+	@mkdir -p $(dir $@)
+	$(klayout) -rd output=$@ -r $<
+
+# the specification's own rules, measured apart from the kit's deck
+rules: build/gds/cdba.gds
+	$(PYTHON_EXE) layout/rules.py $<
+
+picture: doc/cdba_layout.png
+
+doc/cdba_layout.png: build/gds/cdba.gds layout/picture.py
+	$(klayout) -rd gds=$< -rd png=$@ -rd width=1200 -rd height=680 -r layout/picture.py
+
+# signoff/cdba.toml judges the drawn cell
+signoff: layout

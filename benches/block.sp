@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrefsrc vrefbus 0 {vref}
 rref vrefbus vref 1k
-xbias vdd 0 vref en vbp vcg off vcg vcp bias
+xbias vdd 0 vref en vbp vcg off vcg vcp vbs vbt regulated bias
 
 * neighbours: a w at vref through 18 kOhm into p, the own w through 20 kOhm into n
 vw4 w4 0 {vref}
@@ -19,7 +19,7 @@ xr54 w n4 0 rppd w=2u l=154.5u b=0 m=1
 vn4 n4 0 {vref}
 iw 0 w dc 0 ac 0
 
-xdut vdd 0 p n z w vcg vcp vbp off cdba
+xdut vdd 0 p n z w vcg vcp vbp off vbs vbt cdba
 
 * z is held by a DC servo that puts w at vref; its pole near 0.2 Hz leaves the AC runs alone
 gservo 0 servo vref w 1

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrefsrc vrefbus 0 {vref}
 rref vrefbus vref 1k
-xbias vdd 0 vref en vbp vcg off vcg vcp bias
+xbias vdd 0 vref en vbp vcg off vcg vcp vbs vbt regulated bias
 
 * w4 stands in as a low-impedance source at vref; ammeters give each sensor's own current
 vw4 w4 0 {vref}
@@ -17,9 +17,9 @@ vsn nr n 0
 xr54 w n4 0 rppd w=2u l=154.5u b=0 m=1
 vn4 n4 0 {vref}
 
-xdut vdd 0 p n z w vcg vcp vbp off cdba
-xrz z zc 0 rppd w=2u l=16.49u b=0 m=1
-xcz zc 0 cap_cmim w=39.17u l=39.17u m=1
+xdut vdd 0 p n z w vcg vcp vbp off vbs vbt cdba
+xrz z zc 0 rppd w=2u l=0.50u b=0 m=1
+xcz zc 0 cap_cmim w=39.21u l=39.21u m=1
 
 ip 0 p dc 0 ac 1
 in 0 n dc 0 ac 0

@@ -1,4 +1,4 @@
-* loop gains by Tian's method: input sensor (bus and inner loads), follower, vcg replica loop
+* loop gains by Tian's method: input sensor (bus at rest and at both signal peaks, inner input), follower, vcg replica loop
 .include benches/load.spice
 .param vref=0.27
 
@@ -8,39 +8,53 @@ vrefsrc vrefbus 0 {vref}
 rref vrefbus vref 1k
 
 * bias cell, its replica loop opened between vcg (driver) and vcgr
-xbias vdd 0 vref en vbp vcg off vcgr vcp bias
+xbias vdd 0 vref en vbp vcg off vcgr vcp vbs vbt regulated bias
 vxr vcgr vcg dc 0 ac 0
 ixr 0 vcgr dc 0 ac 0
 
-* the other four cdba's gates on vcg and vbp: 16 M1-sized gates and about 20 I_B sources
-.subckt gate_loads vdd vss vcg vbp
-xm1 dn1 vcg vin vss sg13_lv_nmos w=100u l=1u ng=20 m=16
-xmb dp vbp vdd vdd sg13_lv_pmos w=25u l=4u ng=5 m=20
-vdn dn1 vss 0.45
+* the other four cdba's gates: 8 reference inputs on vcg, 8 tails on vbt, 8 sinks on vbs, 4 followers on vbp
+.subckt gate_loads vdd vss vcg vbp vbs vbt
+xpb dp vcg tp vdd sg13_lv_pmos w=80u l=2u ng=16 m=8
+xmt tp vbt vdd vdd sg13_lv_pmos w=60u l=4u ng=12 m=8
+xms dn vbs vss vss sg13_lv_nmos w=100u l=10u ng=20 m=8
+xmf df vbp vdd vdd sg13_lv_pmos w=30u l=4u ng=6 m=4
 vdp dp vss 0.45
-vin vin vss {vref}
+vdn dn vss {vref}
+vdf df vss 0.8
 .ends gate_loads
-xloads vdd 0 vcg vbp gate_loads
+xloads vdd 0 vcg vbp vbs vbt gate_loads
 
-* cdba1's inputs: p1 on the bus, n1 fed from w1 and w2 through 9 and 12 kOhm
-xsp vdd 0 p1 yp gp vcg vbp off current_sensor
-vxp gp yp dc 0 ac 0
+* cdba1's p sensor on the bus, its drain on z; the same sensor again with the bus at each signal peak
+xsp vdd 0 p1 z vop gp vbt vbs vcg off current_sensor
+vxp gp vop dc 0 ac 0
 ixp 0 gp dc 0 ac 0
 ibus vrefbus p1 dc 0
 rbus p1 vrefbus 1meg
 cbus p1 vrefbus 2p
 
-xsn vdd 0 n1 yn gn vcg vbp off current_sensor
-vxn gn yn dc 0 ac 0
+xsph vdd 0 p1h z voph gph vbt vbs vcg off current_sensor
+vxph gph voph dc 0 ac 0
+ixph 0 gph dc 0 ac 0
+ibush vrefbus p1h dc 7.5u
+rbush p1h vrefbus 1meg
+cbush p1h vrefbus 2p
+
+xspl vdd 0 p1l z vopl gpl vbt vbs vcg off current_sensor
+vxpl gpl vopl dc 0 ac 0
+ixpl 0 gpl dc 0 ac 0
+ibusl vrefbus p1l dc -7.5u
+rbusl p1l vrefbus 1meg
+cbusl p1l vrefbus 2p
+
+* cdba1's n sensor, fed from w1 and w2 through 9 and 12 kOhm, its drain into the mirror
+xsn vdd 0 n1 m von gn vbt vbs vcg off current_sensor
+vxn gn von dc 0 ac 0
 ixn 0 gn dc 0 ac 0
 vw1 w1 0 {vref}
 vw2 w2 0 {vref}
 xr1t w1 n1 0 rppd w=2u l=69.38u b=0 m=1
 xr21 w2 n1 0 rppd w=2u l=92.59u b=0 m=1
-
-* the subtractor loads both y nodes; z is held near its level
-xsub vdd 0 yp yn vcg vcp zs subtractor
-vzs zs 0 0.6
+xsub vdd 0 m vcp z subtractor
 
 * cdba5's follower with its loads: 20 kOhm into n4 and n5, and the sampling switch into 2 pF
 xfol vdd 0 z w f g vbp off follower
@@ -52,7 +66,7 @@ vn4 n4 0 {vref}
 vn5 n5 0 {vref}
 xload w vdd 0 sample_load
 
-* z held by a DC servo that puts w at vref, far below the loop's frequencies
+* z held by a DC servo that puts w at vref, far below the loops' frequencies
 gservo 0 servo vref w 1
 rservo servo 0 1e9
 cservo servo 0 1
@@ -63,12 +77,12 @@ bservo z 0 v = min(max(v(servo), 0.3), 0.8)
 set wr_singlescale
 set wr_vecnames
 op
-print v(vcg) v(yp) v(yn) v(f) v(w) v(z)
+print v(vcg) v(p1) v(p1h) v(p1l) v(n1) v(vop) v(voph) v(vopl) v(von) v(f) v(w) v(z)
 
 * sensor on the bus
 alter vxp ac = 1
 ac dec 40 10k 2g
-let va = v(yp)
+let va = v(vop)
 let vb = v(gp)
 alter vxp ac = 0
 alter ixp ac = 1
@@ -77,16 +91,40 @@ let ix = i(vxp)
 wrdata stab_bus.txt ac1.va ac1.vb ix
 alter ixp ac = 0
 
+* sensor on the bus, 7.5 uA in
+alter vxph ac = 1
+ac dec 40 10k 2g
+let va = v(voph)
+let vb = v(gph)
+alter vxph ac = 0
+alter ixph ac = 1
+ac dec 40 10k 2g
+let ix = i(vxph)
+wrdata stab_bus_high.txt ac3.va ac3.vb ix
+alter ixph ac = 0
+
+* sensor on the bus, 7.5 uA out
+alter vxpl ac = 1
+ac dec 40 10k 2g
+let va = v(vopl)
+let vb = v(gpl)
+alter vxpl ac = 0
+alter ixpl ac = 1
+ac dec 40 10k 2g
+let ix = i(vxpl)
+wrdata stab_bus_low.txt ac5.va ac5.vb ix
+alter ixpl ac = 0
+
 * sensor on an inner input
 alter vxn ac = 1
 ac dec 40 10k 2g
-let va = v(yn)
+let va = v(von)
 let vb = v(gn)
 alter vxn ac = 0
 alter ixn ac = 1
 ac dec 40 10k 2g
 let ix = i(vxn)
-wrdata stab_inner.txt ac3.va ac3.vb ix
+wrdata stab_inner.txt ac7.va ac7.vb ix
 alter ixn ac = 0
 
 * follower
@@ -98,7 +136,7 @@ alter vxf ac = 0
 alter ixf ac = 1
 ac dec 40 10k 2g
 let ix = i(vxf)
-wrdata stab_follower.txt ac5.va ac5.vb ix
+wrdata stab_follower.txt ac9.va ac9.vb ix
 alter ixf ac = 0
 
 * vcg replica loop
@@ -110,6 +148,6 @@ alter vxr ac = 0
 alter ixr ac = 1
 ac dec 40 100 2g
 let ix = i(vxr)
-wrdata stab_replica.txt ac7.va ac7.vb ix
+wrdata stab_replica.txt ac11.va ac11.vb ix
 .endc
 .end

@@ -11,38 +11,40 @@ vrefsrc vrefbus 0 {vref}
 rref vrefbus vrefr 1k
 vpin vrefr vref 0
 
-xbias vdd 0 vref en vbp vcg off vcg vcp bias
+xbias vdd 0 vref en vbp vcg off vcg vcp vbs vbt regulated bias
 
-* the other four cdba's gates on vcg and vbp
-.subckt gate_loads vdd vss vcg vbp
-xm1 dn1 vcg vin vss sg13_lv_nmos w=100u l=1u ng=20 m=16
-xmb dp vbp vdd vdd sg13_lv_pmos w=25u l=4u ng=5 m=20
-vdn dn1 vss 0.45
+* the other four cdba's gates: 8 reference inputs on vcg, 8 tails on vbt, 8 sinks on vbs, 4 followers on vbp
+.subckt gate_loads vdd vss vcg vbp vbs vbt
+xpb dp vcg tp vdd sg13_lv_pmos w=80u l=2u ng=16 m=8
+xmt tp vbt vdd vdd sg13_lv_pmos w=60u l=4u ng=12 m=8
+xms dn vbs vss vss sg13_lv_nmos w=100u l=10u ng=20 m=8
+xmf df vbp vdd vdd sg13_lv_pmos w=30u l=4u ng=6 m=4
 vdp dp vss 0.45
-vin vin vss {vref}
+vdn dn vss {vref}
+vdf df vss 0.45
 .ends gate_loads
-xloads vdd 0 vcg vbp gate_loads
+xloads vdd 0 vcg vbp vbs vbt gate_loads
 
 * cdba1 with its bus behind the bus switch, its termination and the resistor into cdba2
 ibus vrefbus bus dc 0
 rbus bus vrefbus 1meg
 cbus bus vrefbus 2p
-xswitch vdd 0 en off vbp bus p bus_switch
-xdut vddc 0 p n z w vcg vcp vbp off cdba
+xswitch vdd 0 en off vbp bus p regulated bus_switch
+xdut vddc 0 p n z w vcg vcp vbp off vbs vbt cdba
 xr1t w n 0 rppd w=2u l=69.38u b=0 m=1
 xr12 w p2 0 rppd w=2u l=69.38u b=0 m=1
 vp2 p2 0 {vref}
 vw2 w2 0 {vref}
 xr21 w2 n 0 rppd w=2u l=92.59u b=0 m=1
-xrz z zc 0 rppd w=2u l=35.9u b=0 m=1
-xcz zc 0 cap_cmim w=52.49u l=52.49u m=1
+xrz z zc 0 rppd w=2u l=0.50u b=0 m=1
+xcz zc 0 cap_cmim w=58.47u l=58.47u m=1
 
 * one I_B unit as a probe of the bias current
 xsense sd vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=1
 vsense sd 0 0.45
 
 * the operating point at zero supply does not converge at slow_cold without a path to ground at every node
-.option rshunt=1e12
+.option rshunt=1e11
 .tran 20n {ton + 30u}
 
 .control

@@ -2,17 +2,17 @@
 * node scaling keeps every w within vref +- 80 mV at full scale: the resistors leaving w_j are
 * k_j * 20 kOhm and z_j's capacitor is C_j / k_j, with k = 0.45, 0.6, 0.75, 0.9, 1
 .subckt cumlad vdd vss vref en iin out
-xbias vdd vss vref en vbp vcg off vcg vcp bias
+xbias vdd vss vref en vbp vcg off vcg vcp vbs vbt regulated bias
 
-* the bus reaches cdba1 only while its input stage regulates
-xin vdd vss en off vbp iin p1 bus_switch
+* the bus reaches cdba1 only once the bias cell's replica input stage regulates
+xin vdd vss en off vbp iin p1 regulated bus_switch
 
 * ladder: p input, n input, z, w
-x1 vdd vss p1 n1 z1 w1 vcg vcp vbp off cdba
-x2 vdd vss p2 n2 z2 w2 vcg vcp vbp off cdba
-x3 vdd vss p3 n3 z3 w3 vcg vcp vbp off cdba
-x4 vdd vss p4 n4 z4 w4 vcg vcp vbp off cdba
-x5 vdd vss p5 n5 z5 out vcg vcp vbp off cdba
+x1 vdd vss p1 n1 z1 w1 vcg vcp vbp off vbs vbt cdba
+x2 vdd vss p2 n2 z2 w2 vcg vcp vbp off vbs vbt cdba
+x3 vdd vss p3 n3 z3 w3 vcg vcp vbp off vbs vbt cdba
+x4 vdd vss p4 n4 z4 w4 vcg vcp vbp off vbs vbt cdba
+x5 vdd vss p5 n5 z5 out vcg vcp vbp off vbs vbt cdba
 
 * rppd 2 um wide: l = (R - 35 Ohm) / 129.22 Ohm/um at tt
 * w1, 9 kOhm: source termination and into cdba2
@@ -31,18 +31,19 @@ xr45 w4 p5 vss rppd w=2u l=139.02u b=0 m=1
 xr54 out n4 vss rppd w=2u l=154.5u b=0 m=1
 xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
-* z capacitors, top plate toward z, each behind rz whose zero cancels 1.1 times the mean delay of the p and n paths
+* z capacitors, top plate toward z, each behind rz: its zero with the capacitor cancels the lag of the next
+* inputs' L_in against the ladder's resistors, and both follow the filter's own R times C
 * sized by model/centre.py from the block bench at tt, then scaled once so that the transistors sit at 1.98 MHz at tt
-xrz1 z1 zc1 vss rppd w=2u l=25.71u b=0 m=1
-xc1 zc1 vss cap_cmim w=58.55u l=58.55u m=1
-xrz2 z2 zc2 vss rppd w=2u l=13.15u b=0 m=1
-xc2 zc2 vss cap_cmim w=82.05u l=82.05u m=1
-xrz3 z3 zc3 vss rppd w=2u l=13.30u b=0 m=1
-xc3 zc3 vss cap_cmim w=81.59u l=81.59u m=1
-xrz4 z4 zc4 vss rppd w=2u l=19.72u b=0 m=1
-xc4 zc4 vss cap_cmim w=66.99u l=66.99u m=1
-xrz5 z5 zc5 vss rppd w=2u l=55.49u b=0 m=1
-xc5 zc5 vss cap_cmim w=39.26u l=39.26u m=1
+xrz1 z1 zc1 vss rppd w=2u l=0.50u b=0 m=1
+xc1 zc1 vss cap_cmim w=58.47u l=58.47u m=1
+xrz2 z2 zc2 vss rppd w=2u l=0.50u b=0 m=1
+xc2 zc2 vss cap_cmim w=81.95u l=81.95u m=1
+xrz3 z3 zc3 vss rppd w=2u l=0.50u b=0 m=1
+xc3 zc3 vss cap_cmim w=81.49u l=81.49u m=1
+xrz4 z4 zc4 vss rppd w=2u l=0.50u b=0 m=1
+xc4 zc4 vss cap_cmim w=66.90u l=66.90u m=1
+xrz5 z5 zc5 vss rppd w=2u l=0.50u b=0 m=1
+xc5 zc5 vss cap_cmim w=39.21u l=39.21u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f
@@ -63,4 +64,6 @@ cwire_n5 n5 vss 10f
 cwire_vcg vcg vss 100f
 cwire_vbp vbp vss 100f
 cwire_vcp vcp vss 100f
+cwire_vbs vbs vss 100f
+cwire_vbt vbt vss 100f
 .ends cumlad

@@ -7,72 +7,85 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {i_b source, 1.25 bias units: the signal current is a smaller share of i_b, for thd} 90 -260 0 0 0.2 0.2 {}
-T {w*l of 100 um2 sets its offset against the vcg replica
-w/l of 100 keeps vdsat near 0.12 V, because y - vref is only 0.1 to 0.2 V} 90 -20 0 0 0.2 0.2 {}
-T {w*l of 138 um2 for matching to its copies
-w/l of 5.5 at 1.25 units keeps vdsat under vref at slow_hot with i_b + 9.4 uA
-and vgs high enough to keep M1 near saturation} 90 220 0 0 0.2 0.2 {}
-T {holds y at vss while off is high
-long l for low leakage into y} 790 -260 0 0 0.2 0.2 {}
-T {2.5 pF, more than the gate capacitance on y,
-so that c_y/gm2 tracks the filter r*c} 730 -20 0 0 0.2 0.2 {}
-N 20 -270 20 -300 {lab=vdd}
-N 20 -210 20 -180 {lab=y}
-N -20 -240 -60 -240 {lab=vbp}
-N 20 -240 60 -240 {lab=vdd}
-N 20 -30 20 -60 {lab=y}
-N 20 30 20 60 {lab=in}
-N -20 0 -60 0 {lab=vcg}
-N 20 0 60 0 {lab=vss}
-N 20 210 20 180 {lab=in}
-N 20 270 20 300 {lab=vss}
-N -20 240 -60 240 {lab=g}
-N 20 240 60 240 {lab=vss}
-N 720 -270 720 -300 {lab=y}
-N 720 -210 720 -180 {lab=vss}
-N 680 -240 640 -240 {lab=off}
-N 720 -240 760 -240 {lab=vss}
-N 700 -30 700 -60 {lab=y}
-N 700 30 700 60 {lab=vss}
-N 700 210 700 180 {lab=y}
-N 700 270 700 300 {lab=vss}
-N 900 210 900 180 {lab=in}
-N 900 270 900 300 {lab=vss}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=in}
-C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=y}
-C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=g}
-C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vcg}
-C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vbp}
-C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=off}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MB l=4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -300 2 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -180 2 0 {name=l2 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} -60 -240 0 0 {name=l3 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 60 -240 2 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -60 2 0 {name=l5 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 20 60 2 0 {name=l6 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l7 sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 60 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M2 l=5u w=27.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 180 2 0 {name=l9 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 300 2 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -60 240 0 0 {name=l11 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 60 240 2 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MOFF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 -300 2 0 {name=l13 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 720 -180 2 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -240 0 0 {name=l15 sig_type=std_logic lab=off}
-C {devices/lab_pin.sym} 760 -240 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CY model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -60 2 0 {name=l17 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 700 60 2 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 240 0 0 {name=C_wire_y m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 180 2 0 {name=l19 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 700 300 2 0 {name=l20 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 240 0 0 {name=C_wire_in m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 180 2 0 {name=l21 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 900 300 2 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=in}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=d}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vo}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vg}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vbt}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vbs}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vr}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=off}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS l=10u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbs}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vss}
+T {sink, 1.25 units from vbs; W*L of 1000 um2 keeps its share of the
+offset current near 65 nA at slow_cold, and W/L of 10 keeps Vdsat
+under vref at fast_hot} 40 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 2 0 {name=l5 lab=d}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=vg}
+C {devices/lab_pin.sym} 720 30 2 0 {name=l7 lab=in}
+C {devices/lab_pin.sym} 720 0 2 0 {name=l8 lab=vss}
+T {pass device in weak inversion for gm; short L keeps Cgs small, since
+Cgs over gm1 is the p path's delay} 740 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MT l=4u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 2 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=vbt}
+C {devices/lab_pin.sym} 1420 30 2 0 {name=l11 lab=t}
+C {devices/lab_pin.sym} 1420 0 2 0 {name=l12 lab=vdd}
+T {tail, 0.75 units from vbt at a quarter of vbp's density, so it stays
+saturated at 1.08 V} 1440 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPA l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 2 0 {name=l13 lab=t}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l14 lab=in}
+C {devices/lab_pin.sym} 2120 30 2 0 {name=l15 lab=vo}
+C {devices/lab_pin.sym} 2120 0 2 0 {name=l16 lab=vdd}
+T {senses the input; W*L of 160 um2 for 0.25 mV of pair sigma; bulk on
+vdd keeps t above vo} 2140 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPB l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 2 0 {name=l17 lab=t}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l18 lab=vr}
+C {devices/lab_pin.sym} 20 430 2 0 {name=l19 lab=dm}
+C {devices/lab_pin.sym} 20 400 2 0 {name=l20 lab=vdd}
+T {reference input on vcg, matches MPA} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNB l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 370 2 0 {name=l21 lab=dm}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l22 lab=dm}
+C {devices/lab_pin.sym} 720 430 2 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 720 400 2 0 {name=l24 lab=vss}
+T {mirror load in moderate inversion, 0.43 mV referred to the input;
+larger gates would bring its pole down onto the loop's crossover} 740 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNA l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 370 2 0 {name=l25 lab=vo}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l26 lab=dm}
+C {devices/lab_pin.sym} 1420 430 2 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1420 400 2 0 {name=l28 lab=vss}
+T {matches MNB} 1440 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RC w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 370 3 0 {name=l29 lab=vo}
+C {devices/lab_pin.sym} 2100 430 1 0 {name=l30 lab=vc}
+T {5.2 kOhm: with CC, a zero at 4.2 ns against the pole of the bus's 2 pF
+at p1; above 4 kOhm for 48 degrees with 7.5 uA into p1 at fast_cold,
+below 6 kOhm for 9 dB of gain margin} 2140 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CC model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 3 0 {name=l31 lab=vc}
+C {devices/lab_pin.sym} 0 830 1 0 {name=l32 lab=vss}
+T {0.8 pF, unity-gain frequency 18 to 32 MHz; a larger CC raises L_in and
+with it the corner's spread} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MOFF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 770 2 0 {name=l33 lab=vo}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l34 lab=off}
+C {devices/lab_pin.sym} 720 830 2 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 720 800 2 0 {name=l36 lab=vss}
+T {holds vo low while off, so M1 carries nothing} 740 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 800 0 0 {name=C_wire_vo m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 770 3 0 {name=l37 lab=vo}
+C {devices/lab_pin.sym} 1400 830 1 0 {name=l38 lab=vss}
+C {devices/capa.sym} 2100 800 0 0 {name=C_wire_in m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 770 3 0 {name=l39 lab=in}
+C {devices/lab_pin.sym} 2100 830 1 0 {name=l40 lab=vss}
+T {estimated wire loads} 2140 630 0 0 0.2 0.2 {}

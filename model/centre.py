@@ -1,8 +1,11 @@
 """Sizes of the z capacitors and their series resistors from the block bench at tt.
 
-The capacitors absorb alpha, beta, L_in and C_par, and rz cancels the mean delay of the p and n paths.
-A measured corner of the transistor filter (--measured, with the corner that the sizes in cumlad.spice
-were drawn for as --drawn_for) scales every capacitor once more, for what the linear ladder leaves out."""
+The capacitors absorb alpha, beta, L_in, C_par and what is left of the current paths' delay. One series
+resistor rz, the same in every stage, is chosen for the least passband deviation: its zero with each z
+capacitor cancels the lag of the next inputs' L_in against the ladder's resistors, and both follow the filter's
+own R times C. A measured corner of the transistor filter (--measured, with the corner that the sizes in
+cumlad.spice were drawn for as --drawn_for) scales every capacitor once more, for what the linear ladder
+leaves out."""
 
 import argparse
 import math
@@ -13,27 +16,23 @@ import corners
 
 TARGET = 1.982e6
 SCALE = (0.45, 0.6, 0.75, 0.9, 1.0)
+RZ_LENGTHS_UM = tuple(0.5 + 0.25 * k for k in range(13))
 
 
-def sized(part, delay, factor, kz, extra=1.0):
-    """Ladder with capacitors scaled by factor and rz = kz times the mean delay over each capacitor."""
-    ideal = budget.ideal_caps(scale=SCALE)
-    cap = tuple(c * factor for c in ideal)
-    mean = delay
-    rz = tuple(kz * mean / (c + part.cpar) for c in cap)
+def sized(part, factor, rz, extra=1.0):
+    """Ladder with the ideal capacitors scaled by factor, then by extra on their total with C_par."""
+    cap = tuple(c * factor for c in budget.ideal_caps(scale=SCALE))
     if extra != 1.0:
-        grown = tuple((c + part.cpar) * extra - part.cpar for c in cap)
-        rz = tuple(r * (c + part.cpar) / (g + part.cpar) for r, c, g in zip(rz, cap, grown))
-        cap = grown
-    return budget.Ladder(cap=cap, scale=SCALE, rz=rz, cdba=(part,) * 5, source_r=1e6, source_c=2e-12,
+        cap = tuple((c + part.cpar) * extra - part.cpar for c in cap)
+    return budget.Ladder(cap=cap, scale=SCALE, rz=(rz,) * 5, cdba=(part,) * 5, source_r=1e6, source_c=2e-12,
                          load_c=2e-12, load_r=1.5e3)
 
 
-def centred(part, delay, kz):
+def centred(part, rz):
     low, high = 0.4, 1.6
     for _ in range(40):
         middle = (low + high) / 2
-        if budget.corner(sized(part, delay, middle, kz)) > TARGET:
+        if budget.corner(sized(part, middle, rz)) > TARGET:
             low = middle
         else:
             high = middle
@@ -45,40 +44,31 @@ def side_um(c):
     return (-b + math.sqrt(b * b + 4 * a * c * 1e12)) / (2 * a)
 
 
-def length_um(r):
-    return (r - corners.RPPD_END_OHM) / corners.RPPD_OHM_PER_UM
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--measured", type=float, help="corner of the transistor filter, MHz")
     parser.add_argument("--drawn_for", type=float, help="model corner that the drawn sizes were made for, MHz")
-    parser.add_argument("--kz", type=float, help="rz against the mean delay, instead of the model's best")
-    parser.add_argument("--out", default="build/centre")
+    parser.add_argument("--out", default="build/centre", help="run folder, relative to the project")
     args = parser.parse_args(argv)
     values = corners.block_values("tt", args.out)
     part = corners.ladder_at(values, (1e-12,) * 5, (0.0,) * 5, SCALE).cdba[0]
-    # the delay of each path is taken from its phase at 2 MHz
-    delay = (values["tau_p_ns"] + values["tau_n_ns"]) / 2 * 1e-9
 
     best = None
-    for step in range(0, 9):
-        kz = args.kz or 0.8 + 0.05 * step
-        factor = centred(part, delay, kz)
-        deviation = budget.passband_deviation(sized(part, delay, factor, kz))
-        if best is None or deviation < best[2]:
-            best = (kz, factor, deviation)
-    kz, factor, deviation = best
-    extra = 1.0
-    if args.measured and args.drawn_for:
-        extra = args.measured / args.drawn_for
-    ladder = sized(part, delay, factor, kz, extra)
-    print(f"kz = {kz:.2f}  factor = {factor:.4f}  transistor correction = {extra:.4f}  "
+    for length in RZ_LENGTHS_UM:
+        rz = corners.rppd(length)
+        factor = centred(part, rz)
+        deviation = budget.passband_deviation(sized(part, factor, rz))
+        if best is None or deviation < best[3]:
+            best = (length, rz, factor, deviation)
+    length, rz, factor, deviation = best
+    extra = args.measured / args.drawn_for if args.measured and args.drawn_for else 1.0
+    ladder = sized(part, factor, rz, extra)
+    print(f"rz = {rz:.0f} Ohm  factor = {factor:.4f}  transistor correction = {extra:.4f}  "
           f"model passband = {deviation:.3f} dB  model corner = {budget.corner(ladder) / 1e6:.4f} MHz")
-    for j, (c, r) in enumerate(zip(ladder.cap, ladder.rz), start=1):
-        print(f"xrz{j} z{j} zc{j} vss rppd w=2u l={length_um(r):.2f}u b=0 m=1")
+    for j, c in enumerate(ladder.cap, start=1):
+        print(f"xrz{j} z{j} zc{j} vss rppd w=2u l={length:.2f}u b=0 m=1")
         print(f"xc{j} zc{j} vss cap_cmim w={side_um(c):.2f}u l={side_um(c):.2f}u m=1")
-        print(f"*   {c * 1e12:.3f} pF, {r:.0f} Ohm")
+        print(f"*   {c * 1e12:.3f} pF")
     return 0
 
 

@@ -53,6 +53,8 @@ def simulate(name, text, folder):
 def model_cells(values):
     """cdba as the Verilog-A model, a bias stand-in that holds the models' reference on vcg, and the bus switch closed.
 
+    The stand-in ties the bias lines that the model does not use, so that no node floats at the operating point.
+
     The reference is an AC ground at vref's level: in the transistors the inputs' currents return to vss,
     so tying the models to the vref pin, which sits behind 1 kOhm, would couple the five stages."""
     tau_p, zero_p = corners.pole_and_zero(values["tau_p_ns"] * 1e-9, values["mag_p"])
@@ -65,13 +67,19 @@ def model_cells(values):
     cards = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     return f"""
 .model cdba_measured cdba {cards}
-.subckt cdba vdd vss p n z w vcg vcp vbp off
+.subckt cdba vdd vss p n z w vcg vcp vbp off vbs vbt
 ncdba p n z w vcg cdba_measured
 .ends cdba
-.subckt bias vdd vss vref en vbp vcg off vcgr vcp
+.subckt bias vdd vss vref en vbp vcg off vcgr vcp vbs vbt regulated
 vtie vcg vss {{vref}}
+vbp vbp vss 0
+voff off vss 0
+vvcp vcp vss 0
+vvbs vbs vss 0
+vvbt vbt vss 0
+vregulated regulated vss 0
 .ends bias
-.subckt bus_switch vdd vss en off vbp bus in
+.subckt bus_switch vdd vss en off vbp bus in regulated
 vclosed bus in 0
 .ends bus_switch
 """

@@ -69,8 +69,8 @@ C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RC w=2e-6 l=40e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 2100 370 3 0 {name=l29 lab=vo}
 C {devices/lab_pin.sym} 2100 430 1 0 {name=l30 lab=vc}
 T {5.2 kOhm: with CC, a zero at 4.2 ns against the pole of the bus's 2 pF
-at p1; above 4 kOhm for 48 degrees with 7.5 uA into p1 at fast_cold,
-below 6 kOhm for 9 dB of gain margin} 2140 230 0 0 0.2 0.2 {}
+at p1; gives 48 degrees with 7.5 uA into p1 at fast_cold, where 4 kOhm
+gave 45, while above 6 kOhm the gain margin falls under 8 dB} 2140 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CC model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 3 0 {name=l31 lab=vc}
 C {devices/lab_pin.sym} 0 830 1 0 {name=l32 lab=vss}

@@ -25,7 +25,7 @@ CMIM_EDGE_PF = 4.0e-5           # per um of perimeter
 # for a current pair at z, or the ratio of its gm to that of the input pair that it is referred to
 PAIRS = {
     "sink MS, p against n": ("nmos", 100, 10, 18.0),
-    "mirror M4 against M5": ("pmos", 48, 2.5, 12.6),
+    "mirror M4 against M5": ("pmos", 24, 1.25, 12.4),
 }
 INPUT_PAIRS = {
     "OTA inputs MPA against MPB": ("pmos", 80, 2, 1.0),

@@ -21,12 +21,8 @@ iw 0 w dc 0 ac 0
 
 xdut vdd 0 p n z w vcg vcp vbp off cdba
 
-* z is held by a DC servo that puts w at vref; its pole near 0.2 Hz leaves the AC runs alone
-gservo 0 servo vref w 1
-rservo servo 0 1e9
-cservo servo 0 1
-bservo zs 0 v = min(max(v(servo), 0.3), 0.8)
-.nodeset v(servo)=0.55
+* z is held where w sits at vref, found by a sweep in the control section
+vzset zs 0 0.55
 vz z zs dc 0 ac 0
 
 * passives against their nominal values
@@ -39,6 +35,11 @@ ip 0 p dc 0 ac 1
 in 0 n dc 0 ac 0
 
 .control
+* sweep z up through the point where w crosses vref; a servo's operating point can land on a false state
+dc vzset 0.3 0.9 2m
+let w_error = v(w) - v(vref)
+meas dc z_set when w_error=0
+alter vzset dc = $&z_set
 op
 let w_mv = 1000 * (v(w) - v(vref))
 let p_mv = 1000 * (v(p) - v(vref))
@@ -83,7 +84,9 @@ let yz = -i(vz)
 let gz_us = 1e6 * real(yz[0])
 let cpar_pf = 1e12 * imag(yz[19]) / (2 * pi * 2e6)
 let c_factor = abs(i(vct)[0]) / (2 * pi * 1e5) / 2.3078e-12
-print alpha gz_us cpar_pf c_factor
+let alpha_2mhz = abs(v(w)[19])
+let alpha_phase_deg = 180 / pi * cph(v(w)[19])
+print alpha gz_us cpar_pf c_factor alpha_2mhz alpha_phase_deg
 
 * follower output impedance
 alter vz ac = 0

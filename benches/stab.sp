@@ -52,16 +52,18 @@ vn4 n4 0 {vref}
 vn5 n5 0 {vref}
 xload w vdd 0 sample_load
 
-* z held by a DC servo that puts w at vref, far below the loop's frequencies
-gservo 0 servo vref w 1
-rservo servo 0 1e9
-cservo servo 0 1
-bservo z 0 v = min(max(v(servo), 0.3), 0.8)
-.nodeset v(servo)=0.55
+* z is held where w sits at vref, found by a sweep in the control section
+vzset z 0 0.55
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* sweep z up through the point where w crosses vref; a servo's operating point can land on a false state
+dc vzset 0.3 0.9 2m
+let w_error = v(w) - v(vref)
+meas dc z_set when w_error=0
+alter vzset dc = $&z_set
 op
 print v(vcg) v(yp) v(yn) v(f) v(w) v(z)
 

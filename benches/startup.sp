@@ -43,7 +43,9 @@ vsense sd 0 0.45
 
 * the operating point at zero supply does not converge at slow_cold without a path to ground at every node
 .option rshunt=1e12
-.tran 20n {ton + 30u}
+* the follower turns on regeneratively while M6 is still off (w, MCG, f and M7 close a positive loop until z
+* lifts M6), and the step can collapse there with 'timestep too small'; a 5 ns limit carries it through
+.tran 20n {ton + 30u} 0 5n
 
 .control
 set wr_singlescale

@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=z}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=w}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=w}
 T {weak inversion for the least Vdsat; body on w in an isolated p-well, so alpha is near 1 and moves little over corners} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M7 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M7 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 2 0 {name=l5 lab=w}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=g}
 C {devices/lab_pin.sym} 320 30 2 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l8 lab=vss}
-T {wide for a low Vdsat at the w trough and a low Vgs, which sets f under x for MCG} 340 -60 0 0 0.2 0.2 {}
+T {wide for a low Vdsat at the w trough and a low Vgs, which keeps f well under x for MCG} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M9 l=2u w=280u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 2 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=vp}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=vp}
 C {devices/lab_pin.sym} 920 -30 2 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 920 0 2 0 {name=l16 lab=vdd}
 T {diode of the local mirror} 940 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MR l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MR l=2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l17 lab=vp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=bn}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l19 lab=vss}
@@ -51,24 +51,24 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l24 lab=vdd}
 T {the cell's only tie to the bias law, a small copy of vbp} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 2 0 {name=l25 lab=bn}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l26 lab=bn}
 C {devices/lab_pin.sym} 320 330 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 300 2 0 {name=l28 lab=vss}
-T {diode for bn} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MCG l=0.5u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode for bn, wide so that MS and MR keep a low Vdsat} 340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MCG l=0.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 2 0 {name=l29 lab=f}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=w}
 C {devices/lab_pin.sym} 620 270 2 0 {name=l31 lab=x}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l32 lab=x}
-T {common gate on w, so x follows w and M6's Vds stays constant; its own n-well on x} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common gate on w, so x follows w and M6's Vds stays constant; its own n-well on x; the width splits the room between M9 above x and MCG under it} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MS l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 2 0 {name=l33 lab=f}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l34 lab=bn}
 C {devices/lab_pin.sym} 920 330 2 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 920 300 2 0 {name=l36 lab=vss}
-T {sink at f, sets MCG's current} 940 240 0 0 0.2 0.2 {}
+T {sink I_b at f, which sets MCG's current and so x above w} 940 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 2 0 {name=l37 lab=f}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=off}

@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=vp}
 C {devices/lab_pin.sym} 920 -30 2 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 920 0 2 0 {name=l16 lab=vdd}
 T {diode of the local mirror} 940 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MR l=2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MR l=2u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l17 lab=vp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=bn}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l20 lab=vss}
-T {1.6 times MD, the mirror's reference} 1240 -60 0 0 0.2 0.2 {}
+T {1.4 times MD, the mirror's reference} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MB l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l21 lab=bn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=vbp}
@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l26 lab=bn}
 C {devices/lab_pin.sym} 320 330 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 300 2 0 {name=l28 lab=vss}
 T {diode for bn, wide so that MS and MR keep a low Vdsat} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MCG l=0.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MCG l=0.5u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 2 0 {name=l29 lab=f}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=w}
 C {devices/lab_pin.sym} 620 270 2 0 {name=l31 lab=x}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l32 lab=x}
 T {common gate on w, so x follows w and M6's Vds stays constant; its own n-well on x; the width splits the room between M9 above x and MCG under it} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MS l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MS l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 2 0 {name=l33 lab=f}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l34 lab=bn}
 C {devices/lab_pin.sym} 920 330 2 0 {name=l35 lab=vss}

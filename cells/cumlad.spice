@@ -31,19 +31,14 @@ xr45 w4 p5 vss rppd w=2u l=139.02u b=0 m=1
 xr54 out n4 vss rppd w=2u l=154.5u b=0 m=1
 xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
-* z capacitors, top plate toward z, each behind rz: its zero with the capacitor cancels the lag of the next
-* inputs' L_in against the ladder's resistors, and both follow the filter's own R times C
-* sized by model/centre.py from the block bench at tt, then scaled once so that the transistors sit at 1.98 MHz at tt
-xrz1 z1 zc1 vss rppd w=2u l=0.50u b=0 m=1
-xc1 zc1 vss cap_cmim w=58.47u l=58.47u m=1
-xrz2 z2 zc2 vss rppd w=2u l=0.50u b=0 m=1
-xc2 zc2 vss cap_cmim w=81.95u l=81.95u m=1
-xrz3 z3 zc3 vss rppd w=2u l=0.50u b=0 m=1
-xc3 zc3 vss cap_cmim w=81.49u l=81.49u m=1
-xrz4 z4 zc4 vss rppd w=2u l=0.50u b=0 m=1
-xc4 zc4 vss cap_cmim w=66.90u l=66.90u m=1
-xrz5 z5 zc5 vss rppd w=2u l=0.50u b=0 m=1
-xc5 zc5 vss cap_cmim w=39.21u l=39.21u m=1
+* z capacitors, top plate toward z, sized by model/centre.py from the block bench at tt and scaled once
+* against the transistors' corner at tt, for 1.9885 MHz: the middle of the named corners' spread
+* no series resistor: the follower's gain rises by about 1% toward 2 MHz, which already gives the lead
+xc1 z1 vss cap_cmim w=60.76u l=60.76u m=1
+xc2 z2 vss cap_cmim w=85.16u l=85.16u m=1
+xc3 z3 vss cap_cmim w=84.68u l=84.68u m=1
+xc4 z4 vss cap_cmim w=69.52u l=69.52u m=1
+xc5 z5 vss cap_cmim w=40.73u l=40.73u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f

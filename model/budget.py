@@ -32,7 +32,9 @@ class Cdba:
     tau_n: float = 0.0
     zero_p: float = 0.0     # and its zero's time constant, negative for a right-half-plane zero
     zero_n: float = 0.0
-    alpha: float = 1.0      # follower gain z to w
+    alpha: float = 1.0      # follower gain z to w at low frequency
+    alpha_pole: float = 0.0  # and its rise toward 2 MHz, as a pole and a zero
+    alpha_zero: float = 0.0
     rin_p: float = 0.0
     lin_p: float = 0.0
     rin_n: float = 0.0
@@ -71,7 +73,7 @@ def _system(ladder):
 
     idx = {}
     for j in range(1, 6):
-        for node in ("z", "zc", "w", "p", "n"):
+        for node in ("z", "zc", "w", "p", "n", "a"):
             idx[node, j] = var(f"{node}{j}")
         for branch in ("ip", "in", "up", "un", "iz", "iw"):
             idx[branch, j] = var(f"{branch}{j}")
@@ -121,11 +123,16 @@ def _system(ladder):
         g[branch, branch] -= ladder.rz[j - 1] * ladder.r_factor
         conductance(None, zc, ladder.cap[j - 1], c)
 
-        # follower: v_w = alpha v_z - (rout + s lout) i_w, i_w leaves w into the source
+        # follower: (1 + s pole) a = (1 + s zero) z, v_w = alpha a - (rout + s lout) i_w, i_w leaves w into the source
+        a = idx["a", j]
+        g[a, a] += 1
+        c[a, a] += part.alpha_pole
+        g[a, z] -= 1
+        c[a, z] -= part.alpha_zero
         branch = idx["iw", j]
         g[w, branch] += 1
         g[branch, w] += 1
-        g[branch, z] -= part.alpha
+        g[branch, a] -= part.alpha
         g[branch, branch] -= part.rout
         c[branch, branch] -= part.lout
 
@@ -280,7 +287,18 @@ def spice_netlist(ladder, title="linearised cdba ladder"):
         rz = ladder.rz[j - 1] * ladder.r_factor
         lines.append(f"rz{j} z{j} zc{j} {max(rz, 1e-9):.6g}")
         lines.append(f"cz{j} zc{j} 0 {ladder.cap[j - 1]:.6g}")
-        lines.append(f"e{j} w{j}e 0 z{j} 0 {part.alpha:.9g}")
+        if part.alpha_pole or part.alpha_zero:
+            # the follower's pole and zero: z's current through a capacitor into the pole's RC node
+            lines.append(f"ga{j} 0 a{j} z{j} 0 1")
+            lines.append(f"ra{j} a{j} 0 1")
+            lines.append(f"ca{j} a{j} 0 {part.alpha_pole:.6g}")
+            lines.append(f"ea{j} za{j} 0 z{j} 0 1")
+            lines.append(f"cza{j} za{j} rza{j} {part.alpha_zero:.6g}")
+            lines.append(f"vza{j} rza{j} 0 0")
+            lines.append(f"fa{j} 0 a{j} vza{j} 1")
+            lines.append(f"e{j} w{j}e 0 a{j} 0 {part.alpha:.9g}")
+        else:
+            lines.append(f"e{j} w{j}e 0 z{j} 0 {part.alpha:.9g}")
         lines.append(f"ro{j} w{j}e w{j}l {max(part.rout, 1e-9):.6g}")
         lines.append(f"lo{j} w{j}l w{j} {part.lout:.6g}" if part.lout else f"ro{j}l w{j}l w{j} 1e-9")
     for number, (source, target, side) in enumerate(CONNECTIONS):

@@ -81,11 +81,21 @@ def pole_and_zero(tau, magnitude, f=2e6):
     return pole, zero
 
 
+def alpha_shape(values, f=2e6):
+    """Pole and zero of the follower's gain from its magnitude and phase at f against its low-frequency value."""
+    if "alpha_2mhz" not in values:
+        return 0.0, 0.0
+    tau = -math.tan(math.radians(values["alpha_phase_deg"])) / (2 * math.pi * f)
+    return pole_and_zero(tau, values["alpha_2mhz"] / values["alpha"], f)
+
+
 def ladder_at(values, cap, rz, scale):
     tau_p, zero_p = pole_and_zero(values["tau_p_ns"] * 1e-9, values.get("mag_p", 0) or 1 / math.hypot(1, 4e6 * math.pi * values["tau_p_ns"] * 1e-9))
     tau_n, zero_n = pole_and_zero(values["tau_n_ns"] * 1e-9, values.get("mag_n", 0) or 1 / math.hypot(1, 4e6 * math.pi * values["tau_n_ns"] * 1e-9))
+    alpha_pole, alpha_zero = alpha_shape(values)
     part = budget.Cdba(beta_p=values["beta_p"], beta_n=values["beta_n"], tau_p=tau_p, tau_n=tau_n, zero_p=zero_p,
-                       zero_n=zero_n, alpha=values["alpha"], rin_p=values["rin_p_ohm"],
+                       zero_n=zero_n, alpha=values["alpha"], alpha_pole=alpha_pole, alpha_zero=alpha_zero,
+                       rin_p=values["rin_p_ohm"],
                        lin_p=values["lin_p_uh"] * 1e-6, rin_n=values["rin_n_ohm"], lin_n=values["lin_n_uh"] * 1e-6,
                        gz=values["gz_us"] * 1e-6, cpar=values["cpar_pf"] * 1e-12, rout=values["rout_ohm"],
                        lout=values["lout_uh"] * 1e-6)
@@ -115,11 +125,11 @@ TERMS = {
     "delay": ("tau_p", "tau_n", "zero_p", "zero_n", "rz"),
     "r_in": ("rin_p", "rin_n"),
     "L_in": ("lin_p", "lin_n"),
-    "alpha": ("alpha",),
+    "alpha": ("alpha", "alpha_pole", "alpha_zero"),
     "beta": ("beta_p", "beta_n"),
     "z node": ("gz", "cpar"),
     "follower output": ("rout", "lout"),
-    "all but delay": ("rin_p", "rin_n", "lin_p", "lin_n", "alpha", "beta_p", "beta_n", "gz", "cpar", "rout", "lout"),
+    "all but delay": ("rin_p", "rin_n", "lin_p", "lin_n", "alpha", "alpha_pole", "alpha_zero", "beta_p", "beta_n", "gz", "cpar", "rout", "lout"),
     "sensors and subtractor": ("tau_p", "tau_n", "zero_p", "zero_n", "rz", "rin_p", "rin_n", "lin_p", "lin_n",
                                "beta_p", "beta_n", "gz", "cpar"),
 }

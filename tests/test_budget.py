@@ -47,7 +47,7 @@ def test_slow_path_lowers_the_corner_and_peaks():
 
 
 def test_agrees_with_ngspice(tmp_path):
-    part = budget.Cdba(beta_p=0.97, beta_n=1.01, tau_p=8e-9, tau_n=4e-9, zero_p=3e-9, zero_n=-1e-9, alpha=0.93,
+    part = budget.Cdba(beta_p=0.97, beta_n=1.01, tau_p=8e-9, tau_n=4e-9, zero_p=3e-9, zero_n=-1e-9, alpha=0.93, alpha_pole=120e-9, alpha_zero=125e-9,
                        rin_p=80, lin_p=20e-6, rin_n=90, lin_n=25e-6, gz=2e-7, cpar=0.3e-12, rout=200, lout=1e-6)
     scale = (0.5, 0.6, 0.8, 1.0, 1.0)
     ladder = budget.Ladder(cap=budget.ideal_caps(scale=scale), scale=scale, rz=(1e3,) * 5, cdba=(part,) * 5,

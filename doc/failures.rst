@@ -72,3 +72,68 @@ Bench faults
 - The startup bench's operating point at zero supply did not converge at slow_cold once the input stage grew ("timestep too small"). The deck now gives every node 1 TOhm to ground (.option rshunt=1e12), which carries under a picoampere.
 - The startup measurement's supply window ended at the enable's half-supply crossing, so a sample on the falling edge, where the currents already drop, could fail the flatness check at fast_cold. The window now stops 2% of its length short of the edge, and a test holds that case.
 - The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.
+
+Corner over the crossing grid
+-----------------------------
+
+The four named corners met the corner row, but the grid of process against passive corners, 1.08 and 1.32 V, -40 and 85 C did not: the corner ran from 1.525 to 2.593 MHz and the CDBA's own corner factor D spread 1.143 against the 1.024 that the passives leave (``make budget`` on the first cut). The current paths' delay (14 to 22 ns, about 12 degrees at 2 MHz) was cancelled by an rppd in series with each z capacitor, whose R times C follows the passives (x1.49 from bcs to wcs), while the delay followed them only x1.26 and also moved 14% with temperature. The four named corners sat where the two drifts cancel. The delay came from the 2.5 pF cap_cmim on each y node and the gates of the shunt and its copy, and for a copy pair limited by its threshold mismatch the offset current times the delay grows with the square root of the gate area, so no sizing cuts the delay six-fold at the same offset.
+
+- Attempt 1: the cap_cmim on y removed. The delay fell to 5.9 to 11.6 ns, but the delay term of D still spread 1.123. Dropped.
+- Attempt 2: a regulated cascode with the OTA's reference on the vref pin and a large mirror. The n path's delay fell to 3.2 ns, but L_in spread 1.025 and the inputs sat up to 6 mV off vref. Dropped.
+- Attempt 3: the same with a faster OTA. The bus input's phase margin fell to 24 to 33 degrees. Dropped.
+- Attempt 4, kept: the OTA's reference taken from vcg, which the bias cell's replica loop holds at vref's level, and a smaller M1 with an RC on the OTA's output. The p path's delay is now 0.2 to 0.3 ns and the n path's mirror is cancelled by a gate resistor RG, so the delay term spreads 1.0075.
+
+The follower's gain, 0.943 to 0.962 over the grid, spread D by 1.020 on its own; the folded follower below brought that term to 1.011. With both, D spreads 1.020 over the grid (``make budget``, this revision).
+
+Input resistance at fast_hot
+----------------------------
+
+In the flipped-voltage-follower sensor M1's drain sat at Vgs2, so its Vds was Vgs2 - vref. At ff, 85 C and 1.08 V Vgs2 fell toward vref, M1 entered triode and the input resistance reached 658 Ohm against 400. The regulated cascode has no such stack: its pass device's drain is z or the mirror's diode, and the input resistance is 20 to 72 Ohm over the named corners.
+
+Mirror of the n path
+--------------------
+
+In the regulated-cascode subtractor the mirror's cascode M4c was in triode at seven hot grid points (-49 mV at ff, bcs, 1.32 V, 85 C, and -74 mV with a full-scale tone). The margins of M4 and M4c add up to Vsg4 - Vdsat4 - Vdsat4c, whatever vcp is.
+
+- The mirror at the plan's L of 2.5 um (16u/2.5u) raised Vsg4 by 250 mV and put M1n, whose drain is the mirror's diode, 176 mV into triode.
+- At L of 2.5 um with a W/L of 12.8 to 25.6, M4c stayed at -16 to -53 mV with the old vcp generator, and once that was fixed the mirror's time constant, which grows as L squared, left a delay term of 1.024. 34u/1.8u gave 1.012.
+- Kept: 24u/1.25u (W/L 19), cascodes 60u/0.5u, and a vcp generator (a PMOS diode 15u/2.5u fed by MNV at L of 4 um) whose Vsd tracks Vdsat. Plain PMOS diodes, a diode with a series rppd and a PMOS over NMOS stack each failed at one end of the grid. With MNV at L of 2 um the generator added 6% per 0.24 V of supply. The mirror's L stays under the plan's 2.5 um, and the mismatch run at slow_cold shows the offset inside its row.
+
+Error amplifier of the replica loop
+-----------------------------------
+
+Once vcg sat at vref, the error amplifier's output sink had 22 mV of Vds margin at hot, high-supply points. Widening it left its 10u/10u loads in triode and the replica's input 6 to 7 mV below vref. The loads were sized to the sink's current density (22u/8u), the pair widened, the tail moved to vbt (on vbp it was 164 mV in triode at ss, bcs, 85 C) and the degeneration cut, after which the loop's phase margin fell to 30 to 48 degrees until the Miller capacitor went from 5 to 10 pF (65 to 68 degrees).
+
+Follower headroom at 85 C
+-------------------------
+
+The flipped voltage follower's f is Vgs7, which falls with heat and at ff, so M6 left saturation at 1.08 V and 85 C at every process (-61 mV at fast_hot, -71 mV at ff, bcs). Its gain error 1/(gm6 ro6) was 20 to 48 for any L from 1 to 4 um and fell with heat.
+
+- Attempt 1: a resistor level shift from f to M7's gate, M9 still on vbp. M7 came positive, but M6 at cdba5 stayed at -55 mV and M9 fell to 13 mV. The gain's spread was unchanged.
+- Attempt 2: C1 from f to w. The sampling kick took M6 at cdba5 to -104 mV.
+- Attempt 3: a folded follower with its common gate on vbp. M6 kept 250 mV, but the gain still spread 1.8% and M9 had 5 mV.
+- Attempt 4: the common gate on w, M9 still on vbp. The gain was about 1.000, but at ss and 85 C the stack needed 1.14 V.
+- Kept: the folded follower with its common gate MCG on w, so that x follows w and M6's Vds stays constant, and M9 from a local low-density mirror (Vdsat 0.15 to 0.2 V). C1 alone left 9 to 27 degrees of phase margin; a cap from x to w 16 to 45; from f to w 34 to 46. C1 on f with CX from x to f gives 55 to 64 degrees and carries the sampling kick to M7's gate. Without CX, x collapsed at the kick and M6 fell to -60 to -80 mV. The least headroom over the 18 points at 1.08 V is now 147 mV for M6 and 27 mV for M7 (grid run of the builder, before the capacitors were re-centred).
+
+Regenerative turn-on of the folded follower
+-------------------------------------------
+
+At about 0.75 V of a slow supply ramp, while z is below w + Vth6, M6 is off, x sits at vdd, and w, MCG's gate, f and M7 close a positive loop. w snaps from 0.265 to 0.14 V in 0.1 us and rings for a microsecond until z lifts M6. It is not a latch (sweeps of z up and down agree within 2.7 mV), but ngspice stopped there with 'timestep too small' at tt, wcs, 1.32 V, -40 C with the 100 us ramp. No small change removed the transition, so the startup deck limits the step to 5 ns.
+
+Series resistor at z with the folded follower
+---------------------------------------------
+
+With the folded follower the passband deviation at tt rose from 0.04 to 0.20 dB. Its gain rises about 1.3% toward 2 MHz with a lead of 0.2 to 0.5 degrees, which adds to the lead of the 100 Ohm rppd in series with each z capacitor. Without the rppd the deviation is 0.03 dB at tt. The budget now carries the follower's gain as a pole and a zero fitted at 2 MHz, and the centring script chooses between no resistor and the rppd lengths.
+
+Bus input at power-up and enable
+--------------------------------
+
+With the first sensor the bus input fell about 265 mV below vref at the supply ramp and at each enable edge. y rose within 50 ns on I_B while vcg, which the replica loop drives through 4 pF and the gates of ten stages, still sat low, so M2 sank current that M1 could not yet carry and the bus (1 MOhm and 2 pF) could not supply. While disabled, M1's leakage pulled the bus 28 to 257 mV low (fast_hot). With the regulated cascode the same happens through the sinks, whose line vbs decays slowly at the disable edge. A bus switch now joins the bus to cdba1's p input only after the replica loop has been in regulation for a delay, and opens on en alone, ahead of the bias cell's off.
+
+- The first switch logic was a NOR of en, delay and regulation. At a supply of 0.13 to 0.16 V every internal node starts at zero and the long-channel pull-ups cannot charge, so the NOR put the switch on and it leaked 51 to 56 mV onto the bus at fast_hot with the 100 us ramp. It is now a NAND of three active-high inputs and an inverter, whose power-up state holds the switch open.
+- A regulation detector on the error amplifier's output alone fired while vcg was still 0.4 V above its level during the 100 us ramp (147 to 160 mV on the bus). The detector now also needs the replica OTA's mirror node, and the delay is emptied whenever the loop leaves regulation.
+
+Signoff and the isolated p-well
+-------------------------------
+
+M6 sits in the kit's isolated p-well (isolbox) with its body on w. signoff's device table has no isolbox, so its LVS refuses the schematic ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and its extraction sends the cell to a netlist of the project's own, whose comparison fails on the same table. Taking the isolbox out would put M6's body on vss, whose body effect spread the follower's gain by 2.4% before, so the design keeps it. The drawn CDBA is checked by the project's own Magic and netgen run instead (``make own-lvs``), and the rows that need signoff's extraction are listed in signoff/pending with reasons that start with 'tool:'.

@@ -15,7 +15,8 @@ COLUMNS = {
     "ac": [("f3db_mhz", "corner MHz", 1.6, 2.5), ("passband_dev_db", "passband dB", None, 0.5),
            ("atten_10mhz_db", "10 MHz dB", 50, None), ("offset_mv", "offset mV", None, None)],
     "rin": [("rin_p_ohm", "r_in p Ohm", None, 400), ("rin_n_ohm", "r_in n Ohm", None, 400)],
-    "swing": [("m6_margin_mv", "M6 mV", 0, None), ("m7_margin_mv", "M7 mV", 0, None)],
+    "swing": [("m6_margin_mv", "M6 mV", 0, None), ("m7_margin_mv", "M7 mV", 0, None), ("m9_margin_mv", "M9 mV", 0, None),
+              ("mcg_margin_mv", "MCG mV", 0, None), ("ms_margin_mv", "MS mV", 0, None)],
     "stab": [("sensor_pm_deg", "sensor deg", 45, None), ("follower_pm_deg", "follower deg", 45, None),
              ("replica_pm_deg", "replica deg", 45, None)],
     "thd": [("thd_db", "THD dB", None, -40), ("fundamental_mvpp", "out mVpp", None, None)],
@@ -92,7 +93,7 @@ def main(argv=None):
         "typical or bcs), at 1.08 or 1.32 V and -40 or 85 C. The point's name gives them in that order. "
         "A figure marked with an asterisk misses its row: the specification's for the corner, passband, "
         "stopband, input resistance, THD and phase margins, the project's own for the follower's headroom "
-        "(M6 and M7, Vds - Vdsat over a full-scale tone at 2.4 MHz). The offset and the output amplitude of "
+        "(M6, M7, M9, MCG and MS, Vds - Vdsat over a full-scale tone at 2.4 MHz). The offset and the output amplitude of "
         "the THD run are printed without a limit.",
         "",
         table(results, args.bench),

@@ -1,75 +1,112 @@
+import itertools
 import os
 import xml.etree.ElementTree as tree
 
 import pya
 
-# devices by schematic instance path: pcell, w and l in um, fingers, drain gate source
+# devices by instance path: pcell, w and l in um, fingers as drawn, drain gate source
+# the OTA loads and MCG have one finger in the schematic and two half-width fingers here,
+# for a common centroid and a short row; LVS merges them back
 DEVICES = {
-    "xsensp.xmb": ("pmos", 25, 4, 5, "yp vbp vdd"),
-    "xsensn.xmb": ("pmos", 25, 4, 5, "yn vbp vdd"),
-    "xfol.xm9": ("pmos", 30, 4, 6, "f vbp vdd"),
-    "xsub.xm4": ("pmos", 50, 1.25, 10, "d4 m vdd"),
-    "xsub.xm5": ("pmos", 50, 1.25, 10, "d5 m vdd"),
-    "xsub.xm4c": ("pmos", 25, 0.5, 5, "m vcp d4"),
-    "xsub.xm5c": ("pmos", 25, 0.5, 5, "z vcp d5"),
-    "xsensp.xm1": ("nmos", 100, 1, 20, "yp vcg p"),
-    "xsensn.xm1": ("nmos", 100, 1, 20, "yn vcg n"),
-    "xsensp.xm2": ("nmos", 27.5, 5, 5, "p yp vss"),
-    "xsensn.xm2": ("nmos", 27.5, 5, 5, "n yn vss"),
-    "xsub.xm3p": ("nmos", 27.5, 5, 5, "ap yp vss"),
-    "xsub.xm3n": ("nmos", 27.5, 5, 5, "an yn vss"),
-    "xsub.xm8p": ("nmos", 100, 1, 20, "m vcg ap"),
-    "xsub.xm8n": ("nmos", 100, 1, 20, "z vcg an"),
-    "xsensp.xmoff": ("nmos", 1, 0.5, 1, "yp off vss"),
-    "xsensn.xmoff": ("nmos", 1, 0.5, 1, "yn off vss"),
+    "xsensp.xms": ("nmos", 100, 10, 20, "p vbs vss"),
+    "xsensn.xms": ("nmos", 100, 10, 20, "n vbs vss"),
+    "xsensp.xm1": ("nmos", 80, 0.5, 16, "z vop p"),
+    "xsensn.xm1": ("nmos", 80, 0.5, 16, "m von n"),
+    "xsensp.xmt": ("pmos", 60, 4, 12, "xsensp.t vbt vdd"),
+    "xsensn.xmt": ("pmos", 60, 4, 12, "xsensn.t vbt vdd"),
+    "xsensp.xmpa": ("pmos", 80, 2, 16, "vop p xsensp.t"),
+    "xsensp.xmpb": ("pmos", 80, 2, 16, "xsensp.dm vcg xsensp.t"),
+    "xsensn.xmpa": ("pmos", 80, 2, 16, "von n xsensn.t"),
+    "xsensn.xmpb": ("pmos", 80, 2, 16, "xsensn.dm vcg xsensn.t"),
+    "xsensp.xmna": ("nmos", 6, 6, 2, "vop xsensp.dm vss"),
+    "xsensp.xmnb": ("nmos", 6, 6, 2, "xsensp.dm xsensp.dm vss"),
+    "xsensn.xmna": ("nmos", 6, 6, 2, "von xsensn.dm vss"),
+    "xsensn.xmnb": ("nmos", 6, 6, 2, "xsensn.dm xsensn.dm vss"),
+    "xsensp.xmoff": ("nmos", 1, 0.5, 1, "vop off vss"),
+    "xsensn.xmoff": ("nmos", 1, 0.5, 1, "von off vss"),
+    "xsub.xm4": ("pmos", 24, 1.25, 6, "xsub.d4 xsub.g vdd"),
+    "xsub.xm5": ("pmos", 24, 1.25, 6, "xsub.d5 m vdd"),
+    "xsub.xm4c": ("pmos", 60, 0.5, 24, "m vcp xsub.d4"),
+    "xsub.xm5c": ("pmos", 60, 0.5, 24, "z vcp xsub.d5"),
+    "xfol.xm6": ("nmos", 80, 1, 16, "xfol.x z w"),
+    "xfol.xm7": ("nmos", 64, 0.13, 16, "w f vss"),
+    "xfol.xm9": ("pmos", 280, 2, 28, "xfol.x xfol.vp vdd"),
+    "xfol.xmp": ("pmos", 20, 2, 2, "xfol.vp xfol.vp vdd"),
+    "xfol.xmr": ("nmos", 2.8, 2, 1, "xfol.vp xfol.bn vss"),
+    "xfol.xmb": ("pmos", 1.25, 4, 1, "xfol.bn vbp vdd"),
+    "xfol.xmd": ("nmos", 2, 2, 1, "xfol.bn xfol.bn vss"),
+    "xfol.xmcg": ("pmos", 7, 0.5, 2, "f w xfol.x"),
+    "xfol.xms": ("nmos", 6, 2, 1, "f xfol.bn vss"),
     "xfol.xm10": ("nmos", 1, 0.5, 1, "f off vss"),
-    "xfol.xm7": ("nmos", 4, 0.13, 1, "w f vss"),
-    "xfol.xm6": ("nmos", 80, 1, 16, "f z w"),
+    "xfol.xm11": ("nmos", 1, 0.5, 1, "xfol.bn off vss"),
 }
 
-# capacitors: w and l in um, top plate, bottom plate
+# rppd, straight: w and l in um, left end, right end
+RESISTORS = {
+    "xsub.xrg": (2, 75, "m xsub.g"),
+    "xsensp.xrc": (2, 40, "vop xsensp.vc"),
+    "xsensn.xrc": (2, 40, "von xsensn.vc"),
+}
+
+# cap_cmim: w and l in um, top plate, bottom plate
 CAPACITORS = {
-    "xsensp.xcy": (40.8, 40.8, "yp vss"),
-    "xsensn.xcy": (40.8, 40.8, "yn vss"),
-    "xfol.xc1": (18, 18, "f vss"),
+    "xsensp.xcc": (23, 23, "xsensp.vc vss"),
+    "xsensn.xcc": (23, 23, "xsensn.vc vss"),
+    "xfol.xc1": (30, 30, "f vss"),
+    "xfol.xcx": (18, 18, "xfol.x f"),
 }
 
 # isolated p-well of the follower: l and w in um, p-well, n-well
 ISOLBOX = {"xfol.xd1": (30, 12, "w vdd")}
 
-PORTS = "vdd vss p n z w vcg vcp vbp off".split()
+PORTS = "vdd vss p n z w vcg vcp vbp off vbs vbt".split()
+
+PITCH = 0.8  # metal tracks, 0.4 um lines
+GAP = 0.4  # between finger units
+RING = 1.05  # isolbox ring beyond its p-well
 
 
-def matched(*names):
-    """Single fingers of equal devices, interleaved and mirrored about the middle, with a dummy at each end."""
-    halves = {name: DEVICES[name][3] // 2 for name in names}
+def spread(name):
+    return [(name, 1, False)] * DEVICES[name][3]
+
+
+def matched(*names, fingers=None):
+    """Single fingers of a matched group, interleaved and mirrored about the middle, with a dummy at each end."""
+    counts = {name: fingers or DEVICES[name][3] for name in names}
+    halves = {name: count // 2 for name, count in counts.items()}
     left = []
     while any(halves.values()):
         for name in names:
             if halves[name]:
                 left.append(name)
                 halves[name] -= 1
-    middle = [name for name in names if DEVICES[name][3] % 2]
+    middle = [name for name in names if counts[name] % 2]
     order = left + middle + left[::-1]
-    return [("dummy", 1)] + [(name, 1) for name in order] + [("dummy", 1)]
+    return [(order[0], 1, True)] + [(name, 1, False) for name in order] + [(order[-1], 1, True)]
 
 
-# rows from the bottom: well, units of (device, fingers)
-ROWS = [
-    ("nmos", [("xsensp.xmoff", 1), ("xsensn.xmoff", 1), ("xfol.xm10", 1), ("xfol.xm7", 1)]),
-    ("nmos", [("xsub.xm8p", 20), ("xsub.xm8n", 20)]),
-    ("nmos", matched("xsensp.xm1", "xsensn.xm1")),
-    ("nmos", matched("xsensp.xm2", "xsub.xm3p", "xsensn.xm2", "xsub.xm3n")),
-    ("isolbox", [("xfol.xm6", 16)]),
-    ("pmos", matched("xsub.xm4c", "xsub.xm5c")),
-    ("pmos", matched("xsub.xm4", "xsub.xm5")),
-    ("pmos", matched("xsensp.xmb", "xsensn.xmb", "xfol.xm9")),
+# rows from the bottom, as units of (device, fingers, dummy)
+NMOS_ROWS = [
+    [*spread("xsensp.xmoff"), *spread("xsensn.xmoff"), *spread("xfol.xm10"), *spread("xfol.xm11"),
+     *matched("xfol.xmd", "xfol.xms", "xfol.xmr"), *spread("xfol.xm7"),
+     *matched("xsensp.xmna", "xsensp.xmnb"), *matched("xsensn.xmna", "xsensn.xmnb")],
+    matched("xsensp.xm1", "xsensn.xm1"),
+    # the sinks take four rows, alternating which comes first so that the pair shares a centroid
+    *[matched("xsensp.xms", "xsensn.xms", fingers=5), matched("xsensn.xms", "xsensp.xms", fingers=5)] * 2,
+]
+ISOLATED_ROW = [("xfol.xm6", DEVICES["xfol.xm6"][3], False)]
+MCG_ROW = [("xfol.xmcg", DEVICES["xfol.xmcg"][3], False)]
+PMOS_ROWS = [
+    matched("xsub.xm4c", "xsub.xm5c") + matched("xsub.xm4", "xsub.xm5"),
+    matched("xsensp.xmpa", "xsensp.xmpb"),
+    matched("xsensn.xmpa", "xsensn.xmpb"),
+    matched("xsensp.xmt", "xsensn.xmt"),
+    matched("xfol.xm9", "xfol.xmp") + matched("xfol.xmb"),
 ]
 
-SUPPLY = {"nmos": "vss", "pmos": "vdd"}
-PITCH = 0.8  # metal tracks, 0.4 um lines
-GAP = 0.4  # between finger units
-RING = 1.05  # isolbox ring beyond its p-well
+# follower band offsets from the isolbox's p-well corner, chosen so that no track crosses another net's
+RESISTOR_Y = {"xsensp.xrc": 0.9, "xsensn.xrc": 4.9, "xsub.xrg": 8.4}
+MCG_Y = -3.2
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -97,12 +134,13 @@ def square(layer, x, y, side):
     rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def pcell(name, x, y, **params):
+def pcell(name, x, y, rotation=0, **params):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
 
 
 tracks = {}  # (layer, net, y): x from, x to; metal2 joins a row, metal4 a capacitor
+drawn = {}  # fingers placed per device
 
 
 def track(net, y, x, layer="Metal2"):
@@ -110,29 +148,29 @@ def track(net, y, x, layer="Metal2"):
     tracks[layer, net, y] = min(low, x), max(high, x)
 
 
-def place_row(units, x0, y0, supply, tie, ends=False):
+def place_row(units, x0, y0, kind, tie, ends=False):
     """Units side by side; source and drain tracks above, gate tracks below, ties below the row or at its ends."""
-    reference = DEVICES[next(name for name, _ in units if name != "dummy")]
+    supply = "vss" if kind == "nmos" else "vdd"
 
-    def device(name):
-        pcell_name, w, l, fingers, nets = reference if name == "dummy" else DEVICES[name]
-        return pcell_name, w / fingers, l, [supply] * 3 if name == "dummy" else nets.split()
+    def device(name, dummy):
+        pcell_name, w, l, fingers, nets = DEVICES[name]
+        return pcell_name, w / fingers, l, [supply] * 3 if dummy else nets.split()
 
     def span(name, fingers):
-        return fingers * (device(name)[2] + 0.38) + 0.3
+        return fingers * (DEVICES[name][2] + 0.38) + 0.3
 
-    gates = list(dict.fromkeys(device(name)[3][1] for name, _ in units))
-    sides = list(dict.fromkeys(net for name, _ in units for net in device(name)[3][::2]))
-    height = max(device(name)[1] for name, _ in units)
-    length = sum(span(*unit) for unit in units) + GAP * (len(units) - 1)
+    gates = list(dict.fromkeys(device(name, dummy)[3][1] for name, _, dummy in units))
+    sides = list(dict.fromkeys(net for name, _, dummy in units for net in device(name, dummy)[3][::2]))
+    height = max(device(name, dummy)[1] for name, _, dummy in units)
+    length = sum(span(name, fingers) for name, fingers, _ in units) + GAP * (len(units) - 1)
 
     # tie strip and gate tracks
     if ends:
         start, gate_y = x0 + 2.1, y0 + 0.6
     else:
         start, gate_y = x0, y0 + 1.8
-        pcell("ptap1" if supply == "vss" else "ntap1", x0, y0, w=f"{length:.3f}u", l="1u")
-        for i in range(int(length / 2)):
+        pcell("ptap1" if kind == "nmos" else "ntap1", x0, y0, w=f"{length:.3f}u", l="1u")
+        for i in range(max(1, int(length / 2))):
             square("Via1", x0 + 1 + 2 * i, y0 + 0.5, 0.19)
             track(tie, y0 + 0.5, x0 + 1 + 2 * i)
     gate_tracks = {net: gate_y + PITCH * i for i, net in enumerate(gates)}
@@ -141,8 +179,10 @@ def place_row(units, x0, y0, supply, tie, ends=False):
 
     # devices, with drain and source strips up and gate contacts down
     x = start
-    for name, fingers in units:
-        pcell_name, finger, l, (drain, gate, source) = device(name)
+    for name, fingers, dummy in units:
+        pcell_name, finger, l, (drain, gate, source) = device(name, dummy)
+        if not dummy:
+            drawn[name] = drawn.get(name, 0) + fingers
         pcell(pcell_name, x, active, w=f"{finger * fingers:.3f}u", l=f"{l}u", ng=fingers)
         for i in range(fingers + 1):
             xs, net = x + 0.15 + i * (l + 0.38), (source, drain)[i % 2]
@@ -162,7 +202,7 @@ def place_row(units, x0, y0, supply, tie, ends=False):
         x += span(name, fingers) + GAP
 
     # one implant over the row, since the devices' own pSD would leave notches
-    if supply == "vdd":
+    if kind == "pmos":
         rect("pSD", start - 0.18, active - 0.3, x - GAP + 0.18, active + height + 0.3)
 
     if ends:
@@ -174,34 +214,56 @@ def place_row(units, x0, y0, supply, tie, ends=False):
     return x - GAP + (1.4 if ends else 0), max(side_tracks.values()) + 0.6
 
 
-# rows
-y, right, pmos = 0.0, 0.0, []
-for well, units in ROWS:
-    if well == "isolbox":
-        (l, w, nets), = ISOLBOX.values()
-        body, nwell = nets.split()
-        x0, y0 = RING, y + 4 + RING
-        pcell("isolbox", x0, y0, l=f"{l}u", w=f"{w}u", cont_ring="O")
-        x_end, top_y = place_row(units, x0, y0, "vss", body, ends=True)
-        # the p-well must enclose its active by 1.24 um of nBuLay, which reaches 0.65 um past it
-        if x_end + 0.59 > x0 + l - 2 * RING or top_y > y0 + w - 2 * RING:
-            raise ValueError(f"the follower does not fit its {l} x {w} um isolbox")
-        for i in range(int((l - 2 * RING) / 2)):
-            square("Via1", x0 + 1 + 2 * i, y0 - 0.54, 0.19)
-            track(nwell, y0 - 0.54, x0 + 1 + 2 * i)
-        y = y0 + w - RING + 4
-    else:
-        x_end, top_y = place_row(units, 0, y, SUPPLY[well], SUPPLY[well])
-        if well == "pmos":
-            pmos.append((y, top_y, x_end))
-        y = top_y
-    right = max(right, x_end)
+def place_resistor(name, x, y):
+    """A straight rppd along x from its left end at x; each end rises to its own track."""
+    w, l, ends = RESISTORS[name]
+    left, right = ends.split()
+    pcell("rppd", x + l, y, rotation=1, w=f"{w}u", l=f"{l}u", b=0)
+    for net, xv, yv in ((left, x - 0.28, y + w - 0.5), (right, x + l + 0.28, y + 0.5)):
+        square("Via1", xv, yv, 0.19)
+        track(net, yv, xv)
 
-rect("NWell", -1, pmos[0][0] - 0.5, max(x_end for *_, x_end in pmos) + 1, pmos[-1][1])
+
+# n-channel rows
+y = 0.0
+for units in NMOS_ROWS:
+    _, y = place_row(units, 0, y, "nmos", "vss")
+
+# follower band: M6 in its isolbox, then the resistors, then MCG in an n-well of its own on x
+(l, w, nets), = ISOLBOX.values()
+body, nwell = nets.split()
+x0, y0 = RING, y + 4 + RING + 1
+pcell("isolbox", x0, y0, l=f"{l}u", w=f"{w}u", cont_ring="O")
+x_end, top_y = place_row(ISOLATED_ROW, x0, y0, "nmos", body, ends=True)
+# the p-well must enclose its active by 1.24 um of nBuLay, which reaches 0.65 um past it
+if x_end + 0.59 > x0 + l - 2 * RING or top_y > y0 + w - 2 * RING:
+    raise ValueError(f"the follower does not fit its {l} x {w} um isolbox")
+for i in range(int((l - 2 * RING) / 2)):
+    square("Via1", x0 + 1 + 2 * i, y0 - 0.54, 0.19)
+    track(nwell, y0 - 0.54, x0 + 1 + 2 * i)
+
+x_resistor = x0 + l - RING + 3
+for name, offset in RESISTOR_Y.items():
+    place_resistor(name, x_resistor, y0 + offset)
+
+x_mcg = x_resistor + max(l for _, l, _ in RESISTORS.values()) + 3
+x_end, top_y = place_row(MCG_ROW, x_mcg, y0 + MCG_Y, "pmos", DEVICES["xfol.xmcg"][4].split()[2])
+rect("NWell", x_mcg - 1, y0 + MCG_Y - 0.5, x_end + 1, top_y)
+y = y0 + w - RING + 4
+
+# p-channel rows under one n-well
+bottom, right = y, 0.0
+for units in PMOS_ROWS:
+    x_end, y = place_row(units, 0, y, "pmos", "vdd")
+    right = max(right, x_end)
+rect("NWell", -1, bottom - 0.5, right + 1, y)
+
+if drawn != {name: device[3] for name, device in DEVICES.items()}:
+    raise ValueError(f"fingers drawn differ from the size table: {drawn}")
 
 # spines: one metal3 line a net, right of the rows
 nets = list(dict.fromkeys([*(net for _, net, _ in tracks), *(net for *_, plates in CAPACITORS.values() for net in plates.split())]))
-channel = right + 2
+channel = top.dbbox().right + 2
 spine = {net: channel + PITCH * i for i, net in enumerate(nets)}
 
 # capacitors right of the spines, each with a top-plate tab in TopMetal1 and a bottom-plate tab in Metal5
@@ -220,11 +282,17 @@ for name, (w, l, plates) in CAPACITORS.items():
     track(bottom_net, by, cap_x - 1, "Metal4")
     cap_y += l + 4
 
+# tracks of two nets on one layer must not meet once run to their spines
+runs = [(layer, net, y, min(x1, spine[net]), max(x2, spine[net])) for (layer, net, y), (x1, x2) in tracks.items()]
+for a, b in itertools.combinations(runs, 2):
+    if a[0] == b[0] and a[1] != b[1] and abs(a[2] - b[2]) < PITCH - 0.001 and a[3] < b[4] + 0.6 and b[3] < a[4] + 0.6:
+        raise ValueError(f"{a[0]} tracks of {a[1]} and {b[1]} meet at y = {a[2]:.2f} and {b[2]:.2f} um")
+
 # tracks run to their spine
 reach = {}
-for (layer, net, y), (x1, x2) in tracks.items():
+for layer, net, y, x1, x2 in runs:
     xs = spine[net]
-    rect(layer, min(x1, xs) - 0.2, y - 0.2, max(x2, xs) + 0.2, y + 0.2)
+    rect(layer, x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
     square("Via2" if layer == "Metal2" else "Via3", xs, y, 0.19)
     low, high = reach.get(net, (y, y))
     reach[net] = (min(low, y), max(high, y))

@@ -2,7 +2,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 klayout := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
 
-.PHONY: layout rules picture
+.PHONY: layout rules picture own-lvs own-extract
 
 layout: build/gds/cdba.gds
 
@@ -17,7 +17,16 @@ rules: build/gds/cdba.gds
 picture: doc/cdba_layout.png
 
 doc/cdba_layout.png: build/gds/cdba.gds layout/picture.py
-	$(klayout) -rd gds=$< -rd png=$@ -rd width=1200 -rd height=680 -r layout/picture.py
+	$(klayout) -rd gds=$< -rd png=$@ -rd width=1200 -rd height=1070 -r layout/picture.py
+
+# Magic and netgen in place of signoff's lvs and pex, which stop at the isolbox
+own-lvs: build/gds/cdba.gds build/netlist/cdba.spice
+	$(PYTHON_EXE) layout/own_lvs.py lvs $^
+
+own-extract: build/extracted/cdba_own.spice
+
+build/extracted/cdba_own.spice: build/gds/cdba.gds build/netlist/cdba.spice layout/own_lvs.py
+	$(PYTHON_EXE) layout/own_lvs.py extract build/gds/cdba.gds build/netlist/cdba.spice --out $@
 
 # signoff/cdba.toml judges the drawn cell
 signoff: layout

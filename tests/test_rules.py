@@ -67,6 +67,17 @@ def test_active_in_nwell_is_not_judged(tmp_path, capsys):
     assert worst(lines["LU.b"]) == pytest.approx(3.0, abs=0.05)
 
 
+def test_active_in_isolated_pwell_is_judged(tmp_path, capsys):
+    ring = [("NWell", -2, -2, 32, 0), ("NWell", -2, 10, 32, 12), ("NWell", -2, 0, 0, 10), ("NWell", 30, 0, 32, 10)]
+    far = [*ring, ("Activ", 2, 2, 28, 8), *tie(40, 2, 41, 8)]
+    code, lines = verdicts(capsys, draw(tmp_path / "isolated.gds", far))
+    assert code == 1
+    assert worst(lines["LU.b"]) == pytest.approx(38.0, abs=0.05)
+    code, lines = verdicts(capsys, draw(tmp_path / "tied.gds", [*far, *tie(1, 2, 1.5, 8)]))
+    assert code == 0
+    assert worst(lines["LU.b"]) == pytest.approx(19.25, abs=0.05)
+
+
 def test_no_tie_fails(tmp_path, capsys):
     code, lines = verdicts(capsys, draw(tmp_path / "untied.gds", [("Activ", 0, 0, 2, 2)]))
     assert code == 1

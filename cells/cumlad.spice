@@ -32,13 +32,13 @@ xr54 out n4 vss rppd w=2u l=154.5u b=0 m=1
 xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
 * z capacitors, top plate toward z, sized by model/centre.py from the block bench at tt and scaled once
-* against the transistors' corner at tt, for 1.975 MHz: the geometric middle of the crossing grid's spread
+* against the transistors' corner at tt, for 1.976 MHz: the geometric middle of the crossing grid's spread
 * no series resistor: the follower's gain rises by about 1% toward 2 MHz, which already gives the lead
-xc1 z1 vss cap_cmim w=60.96u l=60.96u m=1
-xc2 z2 vss cap_cmim w=85.44u l=85.44u m=1
-xc3 z3 vss cap_cmim w=84.97u l=84.97u m=1
-xc4 z4 vss cap_cmim w=69.76u l=69.76u m=1
-xc5 z5 vss cap_cmim w=40.88u l=40.88u m=1
+xc1 z1 vss cap_cmim w=60.65u l=60.65u m=1
+xc2 z2 vss cap_cmim w=85.00u l=85.00u m=1
+xc3 z3 vss cap_cmim w=84.53u l=84.53u m=1
+xc4 z4 vss cap_cmim w=69.39u l=69.39u m=1
+xc5 z5 vss cap_cmim w=40.66u l=40.66u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f

@@ -6,7 +6,7 @@ leaf := current_sensor subtractor follower bias bus_switch
 netlists := $(addprefix build/netlist/,$(addsuffix .spice,$(leaf)))
 osdi := build/model/cdba.osdi
 
-.PHONY: all netlist model test pytest signoff own-check extracted main budget crossings clean
+.PHONY: all netlist model test pytest signoff own-check main budget crossings clean
 
 all: netlist model
 
@@ -39,21 +39,11 @@ signoff: netlist model
 	@echo "open items (signoff/pending):"; grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
 
 # the project's own checks where signoff can't serve the drawn CDBA (signoff/pending, tool: rows): the
-# specification's two layout rules, Magic and netgen against the schematic, and the benches that take the
-# whole cdba (ac, rin, model) with the project's own extraction in every instance; signoff sim exits non-zero
-# on a missed row, and so does xargs
-corners := tt slow_cold slow_hot fast_cold fast_hot
+# specification's two layout rules, Magic and netgen against the schematic, and cumlad's rows on the benches
+# that take the whole cdba (ac, rin, model) with the project's own extraction in every instance
 own-check: rules own-lvs own-extract
 	$(PYTHON) layout/extracted_config.py
-	for bench in ac rin model; do for corner in $(corners); do echo $$bench $$corner; done; done | \
-		xargs -P 6 -n 2 sh -c 'signoff sim build/own/cumlad_extracted.toml $$0 --corner $$1 --samples 0 \
-			--out build/own/$$0/$$1 > build/own/$$0_$$1.log 2>&1 || { cat build/own/$$0_$$1.log; exit 1; }; \
-			head -n 1 build/own/$$0_$$1.log'
-
-# every row of cumlad on the extracted CDBA, outside CI: about twelve times the schematic's run time
-extracted: own-extract
-	$(PYTHON) layout/extracted_config.py
-	signoff run build/own/cumlad_extracted.toml
+	signoff run build/own/cumlad_extracted.toml --only spec
 
 test: pytest signoff own-check
 

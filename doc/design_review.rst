@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design by hand calculation, and a second reading of the plan and the specification raised three more cases. Each row below gives the case, its severity, what was done, and the test or run that covers it with its present result. Results come from the full ``signoff run signoff/cumlad.toml`` of the revision that the README describes, unless another run is named.
+The plan was reviewed before design by hand calculation, and a second reading of the plan and the specification raised three more cases. The first cut on transistors was then run over the crossing grid, which showed six more faults. Two architecture changes answered them, a regulated-cascode input stage and a folded follower, and each was reviewed by one reviewer before it was built into the cells. Each row gives the case, its severity, what was done, and the test or run that covers it with its present result. Unless another run is named, results are from the CI run of the revision that the README describes (its spec/table.md under build/signoff), from ``make crossings`` (Crossings) and from ``make budget``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -13,57 +16,183 @@ The plan was reviewed before design by hand calculation, and a second reading of
      - Test and present result
    * - The follower's body effect makes alpha = v_w / v_z less than 1, and every integrator scales by it, so the specification's capacitors put the corner low.
      - serious
-     - The capacitors are drawn from the block bench's alpha, beta and C_par at tt (model/centre.py), then scaled once against the transistor run at tt. With M6's body at vss alpha was 0.848 to 0.868, lower than the plan's 0.92 to 0.94, so M6 now sits in an isolated p-well with its body on w: alpha is 0.948 to 0.961.
-     - block bench alpha at four corners; ac corner_typical 1.977 MHz at tt (met), corner 1.616 MHz at slow_hot (met).
+     - M6 sits in an isolated p-well with its body on w, and the folded follower holds M6's Vds constant, so alpha is 1.001 to 1.004 over the grid. The capacitors are drawn from the block bench at tt (model/centre.py) and scaled once against the transistors' corner at tt.
+     - block bench over the grid (``make budget``): alpha 1.001 to 1.004; corner_typical at tt and the corner row at every named corner, CI run.
    * - A diode-connected vcg replica runs M1 at another Vds than the stages, so every input sits below vref and the output shifts.
      - serious
-     - vcg comes from a loop in the bias cell: an error amplifier compares the replica sensor's input with the vref pin and drives vcg, so the replica runs at the stages' own levels and the pin only sees a gate. A loop that sensed the replica's current was tried first and had false operating points (Design failures).
-     - ac prints p1 and n1 against vref: 1.0 to 1.5 mV below it at every corner; replica phase margin 67 to 70 degrees (met).
+     - Each input stage's OTA takes its reference from vcg, which the bias cell's error amplifier sets so that a replica stage's input sits at the vref pin. The pin sees only a gate.
+     - ac prints the inputs against vref: within 0.6 mV at every named corner, schematic and extracted; replica phase margin 60 to 69 degrees over the grid.
    * - The offset budget left out the input stages' voltage offsets, the length mismatch and the copies' Vds imbalance, and used 3 sigma where all 30 samples must pass.
      - serious
-     - M1 and the replica's M1 have W L of 100 um^2, M2 and its copies L of 5 um (138 um^2), both copies are cascoded, and the PMOS mirror is cascoded as well so that M4 and M5 see the same Vds. The PMOS mirror has L of 1.25 um, under the plan's 2.5 um, because its delay does not track the filter (Design failures, Corner spread); its pair adds about 90 nA of the 203 nA sigma. The budget prints each term from the kit's coefficients.
-     - mc_offset over 30 samples at slow_cold: -11.4 to +13.2 mV (met); budget 18.1 mV for the systematic part plus 3.2 sigma. The DC weights are tested on the linear ladder only; no transistor weight run was made.
+     - No current is copied in the input stage any more. The offset comes from the sinks (100u/10u), the n path's mirror (24u/1.25u, under the plan's 2.5 um, because a longer mirror's delay spread D by 1.024), the OTAs' pairs and loads, and the error amplifier, whose loads were enlarged. The budget prints each term from the kit's coefficients.
+     - mc_offset over 30 samples at slow_cold, CI run; budget 14.0 mV for the systematic part plus 3.2 sigma (``make budget``).
    * - Under the bias law M2 enters triode at the hot corners, and an uncascoded copy then has a gain far from 1.
      - serious
-     - Each copy has a cascode gated by vcg, the same device as M1, so its drain sits at the input's level.
-     - block bench beta_p 0.984 at slow_hot against 0.989 at tt; ac corner at slow_hot 1.616 MHz (met).
+     - The regulated cascode has no shunt and no copy: the input current passes through M1 to z or to the mirror.
+     - block bench beta 0.999 to 1.001 over the grid; beta's share of D 1.0012.
    * - Mirrors sized for matching put about 1.5 pF on y; the current transfer's delay is well above the budget's 0.6 degrees and does not track the filter's R C over corners.
      - serious
-     - y carries a 2.5 pF cap_cmim besides about 2 pF of gates, and the beta multiplier holds gm constant on rppd. The remaining delay is cancelled by an rppd resistor in series with each z capacitor.
-     - budget D_fast_cold / D_slow_hot = 1.008 against 1.024 (met); ac corner 1.616 to 2.475 MHz over the corners (met); mc_corner least sample 1.606 MHz (met).
+     - The delay was cancelled by an rppd in series with each z capacitor until the crossing grid showed that the cancellation does not track (case 12 below). The regulated cascode leaves 0.2 to 0.3 ns on the p path, and a gate resistor cancels the n path's mirror; the series rppd is gone.
+     - ``make budget``: delay's share of D 1.010; D spreads 1.022 over the grid against 1.024.
    * - Each input is inductive, L_in about C_y / (gm1 gm2), which moves the corner and the passband.
      - serious
-     - The rin bench prints the 2 MHz impedance and L_in, and the budget carries L_in and the follower's output impedance.
-     - rin and block benches at 2 MHz: L_in 7.7 to 17 uH; model row (Verilog-A ladder fed from the block bench against the transistors) 0.61 to 0.77% (met).
+     - The rin and block benches print L_in at 2 MHz, and the budget and the model carry it. With the regulated cascode L_in is 3.8 to 11 uH.
+     - ``make budget``: L_in's share of D 1.009; model row within 1.7% on the schematic and on the extracted cell.
    * - The drawn CDBA's DRC, LVS and extraction would not be checked by a configuration of kind models.
      - serious
-     - A configuration of kind analog for the drawn CDBA comes with the layout.
-     - not built; listed as open.
+     - signoff/cdba.toml, of kind analog, runs the kit's DRC, signoff's LVS and extraction and the input resistance rows. signoff can't handle the isolbox, so LVS and extraction are open items with 'tool:' reasons, and ``make own-check`` stands in.
+     - drc passes with no error (CI run); own LVS matches 38 devices and 28 nets; cumlad's whole-cell rows pass on the project's own extraction (``make own-check``).
    * - An enable edge or power-up can pull the bus input and draw current from vref while vcg charges.
      - minor
-     - en drives off, which holds every y and the replica's yr low while disabled; the replica loop compares voltages, so the vref pin carries only a gate's current. Holding y until vcg is up is not built.
-     - startup bench: vref pin peak 3.0 to 7.4 uA over the corners (met), bus input about 250 mV below vref for under 1 us after the enable edge (open). Holding y until vcg is up was tried and made it worse (Design failures).
+     - A bus switch joins the bus to cdba1's input only after the replica loop has been in regulation for a delay, and opens on en alone (case 16).
+     - bus_excursion row (own), CI run.
    * - w1 swings about +-158 mV at slow_cold, and M7 leaves saturation at its trough; I_B and I_F were sized at tt.
      - minor
-     - Node scaling: the resistors from w1 to w4 are 0.45, 0.6, 0.75 and 0.9 of 20 kOhm and the z capacitors grow by the inverse, so every w stays within about +-80 mV. I_F is 1.5 bias units, 25 uA at slow_cold.
-     - swing bench (15 uApp at 2.4 MHz, all corners): M7 keeps 8.6 mV at slow_hot and 54 mV at slow_cold (met, own row).
+     - Node scaling of the resistors from w1 to w4 keeps every w within about +-80 mV; M7 is 64u/0.13u.
+     - follower headroom rows at the named corners (CI run) and over the grid: M7 keeps 47 mV at least.
    * - Centred at 1.98 MHz, slow_hot has about 1% of room.
      - minor
-     - The sizing script centres the linear ladder at 1.982 MHz; the transistor filter is then set to 1.98 MHz at tt, which leaves about 1% at each end of the range.
-     - ac corner_typical 1.977 MHz (met); corner 1.616 MHz at slow_hot and 2.475 MHz at fast_cold (met).
+     - The capacitors are centred on the geometric middle of the crossing grid's spread, 1.976 MHz at tt.
+     - ``make crossings``: 1.602 to 2.498 MHz over the 36 points.
    * - A function bench with a 100 us ramp and the switched load would break CI's time.
      - minor
-     - The function bench uses the 1 us ramp; the startup bench, on the bias cell and one CDBA, covers 100 us.
-     - .ci/run prints its time; the full signoff run takes under 3 minutes on 8 cores.
-   * - At slow_hot with a full-scale tone near 1.2 fc the follower of CDBA1 clips, because M6's drain f is only Vgs7 and hot lowers Vth7.
+     - The function bench uses the 1 us ramp; the startup bench, on the bias cell, the bus switch and one CDBA, covers 100 us.
+     - .ci/run prints its time.
+
+Review of the first cut over the crossing grid
+----------------------------------------------
+
+The first cut met every row at its four named corners. The crossing grid (ss, tt and ff against rppd and cap_cmim at wcs, typical and bcs, at 1.08 and 1.32 V, -40 and 85 C) showed these faults, and the locked corners gained fast_hot (ff, 1.08 V, 85 C, wcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test and present result
+   * - 12. The corner spanned 1.525 to 2.593 MHz and D 0.870 to 0.991 (ratio 1.139 against 1.024). The current paths' delay (17.6 and 14.8 ns at tt) followed the MOS, the supply and the temperature, and the series rppd that cancelled it followed the passives.
      - serious
-     - The same node scaling keeps w1 within about +-80 mV, and M6 is wider (80u/1u) for a lower Vdsat. The run is kept as two rows of the project's own: Vds - Vdsat of M6 and of M7 in every CDBA over a full-scale tone at 2.4 MHz.
-     - swing bench: M6 keeps 45 mV at slow_hot and 0.4 mV at fast_cold, where cdba5's M6 takes the sampling kick (met, own row).
-   * - The 1:1 PMOS mirror's delay alone is several degrees at 2 MHz, and scaling capacitors cannot remove the peaking it causes.
+     - The regulated-cascode input stage, whose delay is under 0.5 ns, and the folded follower, whose gain no longer falls with heat (reviews below). Design failures, Corner over the crossing grid.
+     - ``make budget``: D 0.994 to 1.015, spread 1.022; ``make crossings``: 1.602 to 2.498 MHz, no miss.
+   * - 13. Passband deviation above 0.5 dB at 10 of 36 points, up to 1.51 dB.
      - serious
-     - An rppd resistor in series with each z capacitor, with Rz C near the mean delay of the p and n paths (model/centre.py). Every ladder loop holds one p and one n path, so the remaining half difference cancels around each loop.
-     - ac passband 0.08 to 0.29 dB over the corners (met).
-   * - The cascoded copies are inexact once M2 leaves saturation, because the copy's cascode carries the signal and M1 does not.
+     - As case 12.
+     - ``make crossings``: 0.02 to 0.16 dB.
+   * - 14. At 1.08 V and 85 C M6 left saturation at every process (-61 mV at fast_hot), M7 reached -20 mV.
      - serious
-     - The bias cell's law gives a unit current of 26.8 uA at slow_hot (not 32 uA), which keeps M2 nearer saturation; the copies stay within 1.6% of unity gain.
-     - block bench beta at slow_hot 0.984 and 0.984; the corner at slow_hot is met, and THD at slow_hot is -42.4 dB (met).
+     - The folded follower: M6's drain is x, which its common gate holds at w + Vsg, and M9 comes from a local low-density mirror.
+     - follower headroom rows (M6, M7, M9, MCG, MS) at every named corner, CI run; ``make crossings``: least margins M6 192, M7 47, M9 79, MCG 81, MS 79 mV.
+   * - 15. The THD bench drove a fixed 7.5 uA, so w did not carry 150 mVpp at every corner; THD was -34.1 dB at fast_hot.
+     - serious
+     - The THD bench sets its drive from the run's own transimpedance at 200 kHz and prints the fundamental it got.
+     - thd row at every named corner, CI run; ``make crossings``: 149.9 to 150.0 mVpp, THD -54.0 to -57.2 dB.
+   * - 16. An enable edge pulled the bus input about 250 mV below vref.
+     - minor
+     - Fixed at its cause, the input stages running before they regulate: the bus switch (Design failures, Bus input at power-up and enable).
+     - bus_excursion row at every named corner, both ramps and both edges, CI run.
+   * - 17. M1's Vds was Vgs2 - vref; at ff and 85 C M1 entered triode and the input resistance reached 658 Ohm.
+     - serious
+     - The regulated cascode has no such stack.
+     - rin rows on the schematic (CI run) and on the extracted cell (``make own-check``): at most 72 Ohm; ``make crossings``: 20 to 71 Ohm.
+
+Review of the regulated-cascode input stage
+-------------------------------------------
+
+The proposal replaced each input sensor by a regulated cascode (a sink MS, a pass device M1 and an OTA that drives M1's gate), fed the p path straight to z and the n path through a cascoded PMOS mirror with a gate resistor, and turned the bias cell's replica into one such stage at vref. One reviewer ran the scratch netlists over the grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test and present result
+   * - The corner over the grid still spread 2.504 / 1.594 = 1.571 against the 1.5625 window, mostly from the old follower's alpha (share 1.020).
+     - serious
+     - The folded follower (next review), then the capacitors re-centred.
+     - ``make crossings``: 1.602 to 2.498 MHz.
+   * - The proposal dropped the bus switch; the bus moved up to 303 mV at power-up, enable and disable edges, and 164 mV while disabled at fast_hot.
+     - serious
+     - The bus switch is kept, and its ready signal now also needs the replica loop in regulation.
+     - bus_excursion row, CI run.
+   * - The n path's mirror cascode M4c was in triode at seven hot points (-49 mV, -74 mV with a tone).
+     - minor
+     - Mirror at W/L 19 (24u/1.25u), cascodes 60u/0.5u, and a vcp generator that tracks Vdsat. The plan's L of 2.5 um cost the delay term (1.024), so it was not taken.
+     - the builder's tone at 1.78 and 2.4 MHz over the grid: M4c +4 mV, M4 +5 mV; M5c -1 mV at ss, bcs, 1.08 V, 85 C, which no row judges.
+   * - The bus input's phase margin fell to 46.1 degrees with +7.5 uA into p1.
+     - minor
+     - The stab bench measures the bus loop at +-7.5 uA too, and RC was raised to 5.2 kOhm.
+     - sensor phase margin over the grid 48.0 to 58.7 degrees (``make crossings``).
+   * - The offset budget's parts were wrong (OTA loads 0.44 mV, not 0.2; the error amplifier's loads 1.60 mV of the common 1.74 mV).
+     - minor
+     - The pair table in model/corners.py was corrected, and the error amplifier's loads enlarged to 22u/8u.
+     - ``make budget``: 160 nA per CDBA at z, 0.50 mV per input, 0.76 mV common; mc_offset, CI run.
+   * - The noise stretch row missed at three of six corners (up to 324 uVrms).
+     - minor
+     - None: a stretch row.
+     - noise row (stretch), CI run.
+   * - vcg at vref left the error amplifier's sink 22 mV of margin.
+     - minor
+     - The sink was widened to 55u/5u and its loads matched to its density.
+     - at least 70 mV over the grid (builder's operating point); replica phase margin 60 to 69 degrees.
+   * - Leaves were hand-written netlists and the text and netlist disagreed on the z resistor.
+     - minor
+     - current_sensor, subtractor and bias are xschem with a reason beside each device; the z resistor was later removed (Design failures, Series resistor at z).
+     - ``make netlist``.
+
+Review of the folded follower
+-----------------------------
+
+The proposal replaced the flipped voltage follower by a folded one whose PMOS common gate MCG is driven from w, with a local mirror for M9 and compensation of C1 on f and CX from x to f. One reviewer ran it in a copy of the project with the old input stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test and present result
+   * - 1. With the old input stage the corner row still failed (fast_cold 2.606, fast_hot 1.636 MHz, ratio 1.593).
+     - serious
+     - Built together with the regulated-cascode input stage, whose delay is small.
+     - corner row at every named corner, CI run; ``make crossings``.
+   * - 2. With the old input stage D spread 1.179, because the old follower's alpha had partly cancelled the delay's drift.
+     - serious
+     - As case 1.
+     - ``make budget``: 1.022.
+   * - 3. The corner moved 4.7 to 7.4%, and the follower's gain rises 1 to 1.5% toward 2 MHz with a lead of 0.3 to 0.5 degrees.
+     - serious
+     - The block bench prints alpha at 2 MHz and its phase; the budget and the centring carry them as a pole and a zero; the capacitors were re-centred.
+     - corner_typical at tt, CI run.
+   * - 4. The passband margin became thinner (0.37 dB at slow_cold).
+     - minor
+     - The series rppd at z, whose lead added to the follower's, was removed.
+     - ``make crossings``: at most 0.16 dB.
+   * - 5. THD at fast_hot -38.0 dB, from before cdba1's follower.
+     - serious
+     - The regulated-cascode input stage.
+     - thd row, CI run; ``make crossings``: -54.0 dB at worst.
+   * - 6. The startup bench stopped with 'timestep too small' at tt, wcs, 1.32 V, -40 C on the 100 us ramp; the follower's turn-on is regenerative while M6 is off.
+     - minor
+     - No small change removed the transition, which is not a latch; the deck limits the step to 5 ns.
+     - startup row, CI run.
+   * - 7. The swing bench measured M6 against f, and the stab and block benches landed on a false operating point.
+     - minor
+     - swing measures M6 as x - w and adds M9, MCG and MS; stab and block set z by a sweep to w = vref; the follower_body fault was regenerated.
+     - follower headroom rows and the fault, CI run.
+   * - 8. Headroom was thin (MCG 16.9, M9 30.7, M7 20.2 mV).
+     - minor
+     - M7 widened to 64u, the currents trimmed; a headroom row for each device.
+     - ``make crossings``: MCG 81, M9 79, M7 47 mV at least.
+   * - 9. The function row came within 0.01 dB of its maximum at fast_hot.
+     - minor
+     - Rechecked after re-centring.
+     - function row, CI run.
+   * - 10. The noise stretch row missed when hot (330 uVrms at fast_hot).
+     - minor
+     - None: a stretch row.
+     - noise row (stretch), CI run.

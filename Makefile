@@ -6,7 +6,7 @@ leaf := current_sensor subtractor follower bias bus_switch
 netlists := $(addprefix build/netlist/,$(addsuffix .spice,$(leaf)))
 osdi := build/model/cdba.osdi
 
-.PHONY: all netlist model test pytest signoff own-check main budget crossings clean
+.PHONY: all netlist model test pytest signoff own-check main budget crossings linearity datasheet clean
 
 all: netlist model
 
@@ -63,5 +63,21 @@ budget: netlist model
 # the short benches over the crossing grid, recorded in doc/crossings.rst whatever they show
 crossings: netlist model
 	$(PYTHON) model/crossings.py --out build/crossings
+
+# THD of the model over amplitude and frequency, recorded in doc/linearity.rst; its parameters come from the
+# block bench on the project's own extraction of the drawn CDBA, at tt and at the corner of the worst THD
+linearity_corners := tt fast_hot
+
+linearity: netlist model own-extract
+	$(PYTHON) layout/extracted_config.py
+	@set -e; for corner in $(linearity_corners); do \
+		signoff sim build/own/cumlad_extracted.toml model --corner $$corner --samples 0 --out build/linearity/$$corner & done; wait
+	$(PYTHON) model/linearity.py $(foreach corner,$(linearity_corners),build/linearity/$(corner)/spec/model/$(corner))
+
+# the datasheet's plots, from the tables of the last full signoff run and of make linearity
+datasheet: picture
+	@test -f build/signoff/cumlad/spec/values.csv || { echo "no full run of signoff/cumlad.toml in build/signoff/cumlad"; exit 1; }
+	@test -f build/linearity/linearity.csv || { echo "no build/linearity/linearity.csv: run make linearity"; exit 1; }
+	cd benches && $(PYTHON) figures.py --run ../build/signoff/cumlad/spec --linearity ../build/linearity/linearity.csv --out ../doc
 
 -include layout/layout.mk

@@ -40,6 +40,15 @@ dc vzset 0.3 0.9 2m
 let w_error = v(w) - v(vref)
 meas dc z_set when w_error=0
 alter vzset dc = $&z_set
+let z_low = z_set - 0.5
+let z_high = z_set + 0.5
+set z_low = $&z_low
+set z_high = $&z_high
+set z_mid = $&z_set
+let z_minus = z_set - 0.05
+let z_plus = z_set + 0.05
+set z_minus = $&z_minus
+set z_plus = $&z_plus
 op
 let w_mv = 1000 * (v(w) - v(vref))
 let p_mv = 1000 * (v(p) - v(vref))
@@ -97,5 +106,48 @@ let zw = v(w)
 let rout_ohm = real(zw[0])
 let lout_uh = 1e6 * imag(zw[19]) / (2 * pi * 2e6)
 print rout_ohm lout_uh
+
+* the same impedance up to 1 GHz: its inductance gives way to a resistance near 100 MHz
+ac dec 10 10meg 1g
+let rout_hf_ohm = vecmax(real(v(w)))
+print rout_hf_ohm
+
+* large-signal transfers for the model: each path over four times the largest full-scale current, then the follower
+alter iw ac = 0
+dc ip -60u 60u 0.5u
+wrdata transfer_p.txt i(vz) i(vsp) v(p) v(vref)
+dc in -60u 60u 0.5u
+wrdata transfer_n.txt i(vz) i(vsn) v(n) v(vref)
+dc vzset $z_low $z_high 2.5m
+wrdata transfer_w.txt v(w) v(vref)
+alter vzset dc = $z_mid
+dc iw -200u 200u 1u
+wrdata transfer_out.txt v(w) v(vref)
+
+* each path's gain 50 mV either side of z's level, as z swings
+alter vzset dc = $z_minus
+alter ip ac = 1
+alter in ac = 0
+ac lin 3 100k 200k
+let beta_p_z_minus = real(i(vz)[0] / (1 + i(vsp)[0]))
+print beta_p_z_minus
+alter ip ac = 0
+alter in ac = 1
+ac lin 3 100k 200k
+let beta_n_z_minus = real(-i(vz)[0] / (1 + i(vsn)[0]))
+print beta_n_z_minus
+alter in ac = 0
+alter vzset dc = $z_plus
+alter ip ac = 1
+alter in ac = 0
+ac lin 3 100k 200k
+let beta_p_z_plus = real(i(vz)[0] / (1 + i(vsp)[0]))
+print beta_p_z_plus
+alter ip ac = 0
+alter in ac = 1
+ac lin 3 100k 200k
+let beta_n_z_plus = real(-i(vz)[0] / (1 + i(vsn)[0]))
+print beta_n_z_plus
+alter in ac = 0
 .endc
 .end

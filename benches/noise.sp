@@ -17,6 +17,8 @@ xload out vdd 0 sample_load
 
 .control
 noise v(out, vref) ibus dec 40 10k 2meg
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let out_noise_uvrms = 1e6 * onoise_total
 print out_noise_uvrms

@@ -18,8 +18,7 @@ xr54 w n4 0 rppd w=2u l=154.5u b=0 m=1
 vn4 n4 0 {vref}
 
 xdut vdd 0 p n z w vcg vcp vbp off vbs vbt cdba
-xrz z zc 0 rppd w=2u l=0.50u b=0 m=1
-xcz zc 0 cap_cmim w=39.21u l=39.21u m=1
+xcz z 0 cap_cmim w=40.66u l=40.66u m=1
 
 ip 0 p dc 0 ac 1
 in 0 n dc 0 ac 0

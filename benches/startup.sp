@@ -36,8 +36,7 @@ xr12 w p2 0 rppd w=2u l=69.38u b=0 m=1
 vp2 p2 0 {vref}
 vw2 w2 0 {vref}
 xr21 w2 n 0 rppd w=2u l=92.59u b=0 m=1
-xrz z zc 0 rppd w=2u l=0.50u b=0 m=1
-xcz zc 0 cap_cmim w=58.47u l=58.47u m=1
+xcz z 0 cap_cmim w=60.65u l=60.65u m=1
 
 * one I_B unit as a probe of the bias current
 xsense sd vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=1

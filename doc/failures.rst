@@ -137,3 +137,26 @@ Signoff and the isolated p-well
 -------------------------------
 
 M6 sits in the kit's isolated p-well (isolbox) with its body on w. signoff's device table has no isolbox, so its LVS refuses the schematic ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and its extraction sends the cell to a netlist of the project's own, whose comparison fails on the same table. Taking the isolbox out would put M6's body on vss, whose body effect spread the follower's gain by 2.4% before, so the design keeps it. The drawn CDBA is checked by the project's own Magic and netgen run instead (``make own-lvs``), and the rows that need signoff's extraction are listed in signoff/pending with reasons that start with 'tool:'.
+
+Model in a transient
+--------------------
+
+The first THD run of the Verilog-A ladder stopped at 0.6 us with 'timestep too small'. The block bench's p and n paths rise 0.1 to 0.3% above their DC gain at 2 MHz while their phase lags, and a pole and a zero fitted to both have negative time constants. AC takes such a pair, and a transient grows without bound. Such a path now keeps its phase as a pole and drops the rise (model/modelbench.py), which moved the model's corner at tt by less than 0.1%. The follower's output impedance, an inductance of 2.9 uH behind 5.6 Ohm, rang with the 2 pF hold capacitor at each clock edge. The block bench now also reads the impedance's real part near 100 MHz (about 1.1 kOhm), which the model puts in parallel with the inductance.
+
+Model THD against the transistors
+---------------------------------
+
+With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Runs of the transistor filter at tt separated the gap. With the ADC's switch held closed instead of clocked the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone), so the missing term was static. The model's second harmonic grew stage by stage less than the transistors', starting at z1. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z. With it the model reads -60.2 dB at tt and -58.9 dB at fast_hot with the clocked load, and -63.6 dB at 20 kHz with the switch closed, where the transistors give -63.4 dB. The remaining 4 dB at 200 kHz with the clocked load lies in the third and fifth harmonics (the transistors' -63.0 and -62.2 dB against the model's -66.8 and -67.1 dB at tt), which come from the hold capacitor's charge at each clock edge through the follower's large-signal output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge, and the gap is left as it stands. The project's own row model_thd prints the model's figure at that point in the same table as the transistors' thd row.
+
+Output noise, stretch row
+-------------------------
+
+The output noise from 10 kHz to 2 MHz is 270.9 uVrms at tt and 320.8 uVrms at fast_hot, against the stretch row's 300 uVrms (CI run). ngspice's per-device contributions at fast_hot give the n path's PMOS mirror M4 and M5 38% of the mean-square noise (15% flicker), its gate resistor RG 24%, the sensors' sinks MS 16%, the bias cell 7%, the sensors' amplifiers 7%, the followers 5% and the ladder's ten rppd only 4%. The noise is current noise on the z nodes, integrated as the signal is, so node scaling does not change it, and at a fixed 10 kOhm transimpedance only the bias currents' noise can be cut. RG carries no DC current, so its noise voltage moves the mirror's gates and M5 turns it into 4kT RG gm5^2 at z, about 2.5 times M5's own channel noise, because RG gm4 must be about 3 to cancel the mirror's pole. Noise is highest hot because of kT and the bias law (35.7 uA in the mirror at fast_hot, 20.6 uA at slow_cold). Each attempt degenerates the mirror with an rppd under M4 and M5, puts the same resistor under the bias cell's MPV (so that vcp follows M4's source) and under the replica's MPR, and re-cuts RG for the slower pole. Degeneration lowers both the flicker noise and the gm^2 that carries RG's noise by (1 + gm Rs)^2.
+
+- Attempt 1: Rs of 6 um (about 810 Ohm at tt), RG from 75 to 100 um. Noise 291.6 uVrms at fast_hot and 248.0 at tt. The corner (1.6134 to 2.4443 MHz), passband, stopband, power, THD (-54.5 dB at fast_hot), phase margins, follower headroom, start-up and the mismatch rows stay met, and the n path's delay moves under 0.04 ns. The n path's headroom at the crest of a full-scale tone at 1.78 MHz falls from 15 to 3 mV for M4 and M5 at fast_hot and from 58 to 10 mV for M1 of the n sensor at slow_hot.
+- Attempt 2: Rs of 9 um, RG 112 um. Noise 282.1 uVrms at fast_hot, but M1 of the n sensor (-13 mV) and M4 and M5 (-3 and -2 mV) leave saturation at the same crest.
+- Attempt 3: Rs of 3 um, RG 48 um, and a PMOS gate capacitor (24u/2.5u) on the mirror's gate, so that the zero needs a smaller RG. Noise 287.0 uVrms at fast_hot with 9 to 11 mV of headroom for M4 and M5, but the corner at fast_hot falls to 1.6094 MHz and the n path's delay spread over the corners grows from 0.40 to 0.64 ns, which the crossing grid's low end (1.602 MHz) does not have room for.
+
+These were single-corner runs on a copy of this revision, schematic only (noise at the five corners, the other rows at the corners named above); the crossing grid, the budget, the rin, function and model rows and the planted faults were not run on them. Attempt 1 meets the stretch row but is not built into this revision: it takes two more rppd into every drawn CDBA, and it leaves the n path 3 mV from triode at the crest at fast_hot, where no row judges the n path's headroom yet. The row stays missed at 320.8 uVrms and is listed in signoff/pending.
+
+The THD stretch row (-46 dB) has been met since the regulated-cascode sensor, at -54.0 dB worst (fast_hot) and -54.0 dB over the crossing grid, so no attempt was made on it.

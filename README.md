@@ -10,7 +10,7 @@ Cumlad is a current-mode fifth-order Butterworth low-pass filter with a 2 MHz co
                 z1 5.53 pF     z2 10.85 pF    z3 10.73 pF    z4 7.23 pF     z5 2.49 pF
 ```
 
-Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.000 to 1.004 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
+Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.001 to 1.004 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
 
 The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 10 mV of vref through power-up and each enable edge.
 

@@ -63,9 +63,10 @@ def noise(run, png):
     for corner in CORNERS:
         data = measure.load(run / "noise" / corner / "noise_density.txt", 2)
         total = np.sqrt(np.trapezoid(data[:, 1] ** 2, data[:, 0])) * 1e6
-        axis.loglog(data[:, 0], data[:, 1] * 1e9, label=f"{corner}, {total:.0f} uVrms")
+        axis.semilogx(data[:, 0], data[:, 1] * 1e9, label=f"{corner}, {total:.0f} uVrms")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_ylim(bottom=0)
     axis.grid(True, which="both", alpha=0.3)
     axis.set_title("Output noise density from .noise (schematic)")
     axis.legend(fontsize=7)

@@ -37,7 +37,7 @@ Review of the plan
    * - Each input is inductive, L_in about C_y / (gm1 gm2), which moves the corner and the passband.
      - serious
      - The rin and block benches print L_in at 2 MHz, and the budget and the model carry it. With the regulated cascode L_in is 3.8 to 11 uH.
-     - ``make budget``: L_in's share of D 1.009; model row within 1.7% on the schematic and on the extracted cell.
+     - ``make budget``: L_in's share of D 1.009; model row within 0.81% on the schematic and 0.86% on the extracted cell.
    * - The drawn CDBA's DRC, LVS and extraction would not be checked by a configuration of kind models.
      - serious
      - signoff/cdba.toml, of kind analog, runs the kit's DRC, signoff's LVS and extraction and the input resistance rows. signoff can't handle the isolbox, so LVS and extraction are open items with 'tool:' reasons, and ``make own-check`` stands in.

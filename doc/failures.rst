@@ -71,6 +71,7 @@ Bench faults
 - The startup bench first reported the vref source's whole current, which includes the bus capacitor's charging current; it now reads an ammeter in series with the pin alone.
 - The startup bench's operating point at zero supply did not converge at slow_cold once the input stage grew ("timestep too small"). The deck now gives every node 1 TOhm to ground (.option rshunt=1e12), which carries under a picoampere.
 - The startup measurement's supply window ended at the enable's half-supply crossing, so a sample on the falling edge, where the currents already drop, could fail the flatness check at fast_cold. The window now stops 2% of its length short of the edge, and a test holds that case.
+- Once the block bench printed the model's extra figures, signoff sim shortened its summary line to '... and 1 more', and ``make budget`` stopped at the first point on an unreadable figure. The grid scripts now read the whole set from the run's logs when the line is shortened, and check it against the names that the line shows.
 - The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.
 
 Corner over the crossing grid
@@ -146,7 +147,7 @@ The first THD run of the Verilog-A ladder stopped at 0.6 us with 'timestep too s
 Model THD against the transistors
 ---------------------------------
 
-With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Runs of the transistor filter at tt separated the gap. With the ADC's switch held closed instead of clocked the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone), so the missing term was static. The model's second harmonic grew stage by stage less than the transistors', starting at z1. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z. With it the model reads -60.2 dB at tt and -58.9 dB at fast_hot with the clocked load, and -63.6 dB at 20 kHz with the switch closed, where the transistors give -63.4 dB. The remaining 4 dB at 200 kHz with the clocked load lies in the third and fifth harmonics (the transistors' -63.0 and -62.2 dB against the model's -66.8 and -67.1 dB at tt), which come from the hold capacitor's charge at each clock edge through the follower's large-signal output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge, and the gap is left as it stands. The project's own row model_thd prints the model's figure at that point in the same table as the transistors' thd row.
+With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Copies of the thd bench's deck at tt, run by hand on the schematic, separated the gap. With the clocked switch replaced by 2 pF on out the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone into the same load), so the missing term was static. The model's second harmonic grew stage by stage less than the transistors', starting at z1. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z. With it the model reads -60.2 dB at tt and -58.9 dB at fast_hot with the clocked load, and -63.6 dB at 20 kHz with the switch held closed (``make linearity``, parameters from the extracted CDBA), where the transistors give -63.4 dB with 2 pF on out. The remaining 4 dB at 200 kHz with the clocked load lies in the third and fifth harmonics (the transistors' -63.0 and -62.2 dB against the model's -66.8 and -67.1 dB at tt), which come from the hold capacitor's charge at each clock edge through the follower's large-signal output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge, and the gap is left as it stands. The project's own row model_thd prints the model's figure at that point in the same table as the transistors' thd row.
 
 Output noise, stretch row
 -------------------------

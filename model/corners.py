@@ -66,10 +66,12 @@ def block_values(corner, folder):
     out = Path(folder) / corner
     done = subprocess.run(["signoff", "sim", "signoff/cumlad.toml", "block", "--corner", corner, "--samples", "0",
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    line = next((row for row in done.stdout.splitlines() if row.startswith(f"block {corner}:")), None)
-    if done.returncode or line is None or "=" not in line:
+    if done.returncode:
         raise RuntimeError(f"block bench at {corner} failed:\n{done.stdout}\n{done.stderr}")
-    return {key.strip(): float(value) for key, value in (item.split("=") for item in line.split(":", 1)[1].split(","))}
+    try:
+        return grid.figures_of(done.stdout, "block", corner, out)
+    except ValueError as error:
+        raise RuntimeError(f"block bench at {corner}: {error}") from error
 
 
 def pole_and_zero(tau, magnitude, f=2e6):

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 PROCESSES = ("ss", "tt", "ff")
 PASSIVES = ("wcs", "typical", "bcs")
 SUPPLIES = (1.08, 1.32)
@@ -49,11 +50,17 @@ def write_config(folder):
     return path.resolve().relative_to(ROOT)
 
 
-def figures_of(output, bench, corner):
-    """Figures from signoff sim's line 'BENCH CORNER: name=value, ...'."""
+def figures_of(output, bench, corner, folder=None):
+    """Figures from signoff sim's line 'BENCH CORNER: name=value, ...'.
+
+    signoff shortens a long line to '... and N more'; the whole set is then read from the run's logs in folder."""
     line = next((row for row in output.splitlines() if row.startswith(f"{bench} {corner}:")), None)
     if line is None:
         raise ValueError(f"no figures from {bench} at {corner}")
+    if re.search(r" and \d+ more$", line):
+        if folder is None:
+            raise ValueError(f"the figures of {bench} at {corner} were cut short, and no run folder was given")
+        return logged_figures(Path(folder) / "spec" / bench / corner, line)
     figures = {}
     for item in line.split(":", 1)[1].split(","):
         name, _, value = item.partition("=")
@@ -63,13 +70,30 @@ def figures_of(output, bench, corner):
     return figures
 
 
+def logged_figures(run_folder, line):
+    """Every 'name = number' that the deck and its post step printed, checked against the names of the summary line."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = run_folder / log
+        if path.is_file():
+            for row in path.read_text().splitlines():
+                match = VALUE.match(row)
+                if match:
+                    figures[match[1]] = float(match[2])
+    shown = [item.partition("=")[0].strip() for item in line.split(":", 1)[1].rsplit(" and ", 1)[0].split(",")]
+    missing = [name for name in shown if name not in figures]
+    if missing:
+        raise ValueError(f"the logs in {run_folder} lack {', '.join(missing)}")
+    return figures
+
+
 def run(config, bench, corner, folder):
     """One bench at one grid point; returns (figures, None) or (None, the reason it failed)."""
     out = Path(folder) / bench / corner
     done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     try:
-        return figures_of(done.stdout, bench, corner), None
+        return figures_of(done.stdout, bench, corner, out), None
     except ValueError as error:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         return None, f"{error}: {' | '.join(tail)}"

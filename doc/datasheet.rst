@@ -1,0 +1,352 @@
+Cumlad datasheet
+================
+
+Cumlad is a current-mode fifth-order Butterworth low-pass filter with a -3 dB corner of 2 MHz, for the analog front end of a microcontroller on IHP SG13G2. It takes a current from the analog bus, with the input held as a virtual ground at vref, and delivers a voltage about vref that drives the sampling capacitor of the SAR ADC directly. Its DC transimpedance is 10 kOhm, so the full-scale input of 15 uApp gives 150 mVpp at out. It is built from sg13_lv MOS devices, rppd resistors and cap_cmim capacitors, and runs from 1.08 to 1.32 V over -40 to 85 C.
+
+Five current differencing buffered amplifiers (CDBAs) simulate a doubly terminated RLC ladder by the leapfrog method. One bias cell serves them and a bus switch joins the bus to the first stage once the bias has settled.
+
+Block diagram
+-------------
+
+::
+
+                vbp, vcp, vcg, vbs, vbt, off   (bias cell: beta multiplier on rppd, start-up, enable, vcg loop)
+            bus switch
+     iin ->---/ --- p1 CDBA1 w1 -> p2 CDBA2 w2 -> p3 CDBA3 w3 -> p4 CDBA4 w4 -> p5 CDBA5 w5 -> out
+                    n1 <- w1, w2   n2 <- w3       n3 <- w4       n4 <- w5       n5 <- w5
+                    z1 5.53 pF     z2 10.85 pF    z3 10.73 pF    z4 7.23 pF     z5 2.49 pF
+
+Every arrow between a w and a p or n input is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm, and each z capacitor is scaled by the same factor, so every w swings within vref +- 80 mV at full scale.
+
+Each CDBA contains these blocks.
+
+============== ================================================================================================
+block          function
+============== ================================================================================================
+input sensor   regulated cascode: a sink MS carries the bias current, the common gate M1 passes the input
+               current to its drain, and a PMOS-input amplifier holds the input at vcg's level through M1's gate
+subtractor     cascoded PMOS mirror that takes the n sensor's current back out of z, so z integrates i_p - i_n
+follower       folded flipped voltage follower from z to w, its common gate bootstrapped from w and its input
+               device in an isolated p-well with its body on w (gain 1.001 to 1.004 over the range)
+============== ================================================================================================
+
+The bias cell holds vcg, through a replica input stage and an error amplifier, where the replica's input sits at the vref pin, so every input of the ladder sits within 0.6 mV of vref and the pin carries only a gate's current.
+
+Pins
+----
+
+===== ========= =================== =====================================================================
+pin   direction level               function
+===== ========= =================== =====================================================================
+vdd   supply    1.08 to 1.32 V      analog supply
+vss   ground    0 V                 ground and substrate
+vref  input     0.27 V              signal ground shared with the bus and the ADC; a gate's current only
+en    input     CMOS at vdd         high enables the filter; low opens the bus switch and turns every
+                                    current off
+iin   input     virtual ground at   bus current, 15 uApp full scale
+                vref
+out   output    vref +- 75 mV       drives the ADC's sampling switch and 2 pF
+===== ========= =================== =====================================================================
+
+Cumlad has no logic. en is a static pin driven by the microcontroller, and the few gates of the bus switch's enable act only at its edges, so no logic rows and no digital implementation flow apply.
+
+Operating conditions
+--------------------
+
+=================================== =========================================
+condition                           range
+=================================== =========================================
+supply vdd                          1.08 to 1.32 V
+temperature                         -40 to 85 C
+vref                                0.27 V, from a source of 1 kOhm or less
+bus source                          1 MOhm and 2 pF at iin (as benched)
+load                                kit MOS sampling switch and 2 pF, clocked at 4 MHz
+process and passives                sg13_lv typical, slow and fast; rppd and cap_cmim typical, wcs and bcs
+=================================== =========================================
+
+Electrical characteristics
+--------------------------
+
+Each row gives the least, typical and greatest figure over the five named corners, and the range over the crossing grid. The five corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The crossing grid is 36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and at -40 and 85 C.
+
+Sources are named as follows.
+
+- S: schematic, the full ``signoff run signoff/cumlad.toml`` that ``bash .ci/run`` made on a clean clone of revision bfe37ad (build/signoff/cumlad/spec/values.csv).
+- X: extracted layout, ``make own-check`` in the same run: the rows whose benches take the whole CDBA, with the project's own extraction of the drawn CDBA in all five instances (build/signoff/cumlad-extracted/spec/values.csv).
+- G: schematic over the crossing grid, ``make crossings`` on revision f3a29cf, whose circuit and benches are those of bfe37ad (Crossings).
+- M: the Verilog-A model, fed at each corner from the block bench on the same netlist as the row's source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 9 12 13 6
+
+   * - parameter
+     - limit
+     - least
+     - typical (tt)
+     - greatest
+     - crossing grid
+     - source
+   * - -3 dB corner (MHz)
+     - 1.6 to 2.5
+     - 1.613 (fast_hot)
+     - 1.976
+     - 2.445 (fast_cold)
+     - 1.602 to 2.498
+     - S, G
+   * - 
+     - 
+     - 1.608 (fast_hot)
+     - 1.973
+     - 2.446 (fast_cold)
+     - 
+     - X
+   * - passband deviation from a Butterworth at the measured corner, to 0.8 of it (dB)
+     - at most 0.5
+     - 0.031
+     - 0.047
+     - 0.093 (slow_hot)
+     - 0.023 to 0.163
+     - S, G
+   * - 
+     - 
+     - 0.119
+     - 0.137
+     - 0.145 (fast_cold)
+     - 
+     - X
+   * - attenuation at 10 MHz (dB)
+     - at least 50
+     - 61.8 (fast_cold)
+     - 73.3
+     - 90.9
+     - 60.5 to 91.1
+     - S, G
+   * - 
+     - 
+     - 60.6 (fast_cold)
+     - 71.7
+     - 88.7
+     - 
+     - X
+   * - input resistance at p, 100 kHz (Ohm)
+     - at most 400
+     - 36.4
+     - 47.0
+     - 71.2 (slow_hot)
+     - 35.0 to 71.2
+     - S, G
+   * - 
+     - 
+     - 36.2
+     - 46.9
+     - 71.3 (slow_hot)
+     - 
+     - X
+   * - input resistance at n, 100 kHz (Ohm)
+     - at most 400
+     - 20.1
+     - 25.7
+     - 41.0 (slow_hot)
+     - 20.1 to 41.0
+     - S, G
+   * - 
+     - 
+     - 6.3
+     - 11.8
+     - 26.7 (slow_hot)
+     - 
+     - X
+   * - THD, 200 kHz, 150 mVpp at out, clocked load (dB)
+     - at most -40 (stretch -46)
+     - -56.3
+     - -56.3
+     - -54.0 (fast_hot)
+     - -57.2 to -54.0
+     - S, G
+   * - 
+     - 
+     - -60.2
+     - -60.2
+     - -58.3 (fast_cold)
+     - 
+     - M from S
+   * - 
+     - 
+     - -60.2
+     - -60.2
+     - -58.2 (fast_cold)
+     - 
+     - M from X
+   * - transimpedance at 100 kHz from power-up (dB Ohm)
+     - 78.5 to 81.5
+     - 78.95 (fast_cold)
+     - 79.97
+     - 80.91 (slow_hot)
+     - 
+     - S
+   * - supply power at 1.2 V, 27 C (mW)
+     - at most 1.6
+     - 
+     - 1.224
+     - 
+     - 
+     - S
+   * - output noise, 10 kHz to 2 MHz (uVrms)
+     - stretch: at most 300
+     - 217
+     - 271
+     - 321 (fast_hot), missed
+     - 
+     - S, .noise
+   * - phase margin, input sensor with the bus (deg)
+     - at least 45
+     - 48.2 (fast_cold)
+     - 53.8
+     - 58.3
+     - 48.0 to 58.7
+     - S, G
+   * - phase margin, follower with its loads (deg)
+     - at least 45
+     - 50.4 (fast_cold)
+     - 53.3
+     - 57.0
+     - 49.0 to 57.0
+     - S, G
+   * - phase margin, vcg replica loop (deg)
+     - at least 45
+     - 64.6 (fast_cold)
+     - 65.0
+     - 67.8
+     - 60.2 to 69.0
+     - S, G
+   * - follower headroom at 2.4 MHz, full scale, least of M6, M7, M9, MCG, MS (mV)
+     - at least 0
+     - 47.1 (M7, fast_hot)
+     - 72.9 (M7)
+     - 
+     - 47.1 (M7)
+     - S, G
+   * - model's corner against the transistors' (%)
+     - at most 3
+     - 0.04
+     - 0.32
+     - 0.81 (slow_hot)
+     - 
+     - M against S
+   * - 
+     - 
+     - 0.16
+     - 0.24
+     - 0.86 (slow_hot)
+     - 
+     - M against X
+   * - model's own corner (MHz)
+     - 1.6 to 2.5
+     - 1.625 (fast_hot)
+     - 1.982
+     - 2.446
+     - 
+     - M from S
+   * - 
+     - 
+     - 1.620 (fast_hot)
+     - 1.977
+     - 2.442
+     - 
+     - M from X
+
+The figure marked as the worst of each row is named with its corner. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs. The own rows (follower headroom, bus excursion and the model's corner) are the project's, and the others the specification's.
+
+Mismatch
+--------
+
+Thirty fixed-seed mismatch samples at slow_cold (ss, 1.08 V, -40 C, wcs passives), the corner that the specification names, run on the whole filter.
+
+============================================== =========== =============== =============== ======
+row                                            limit       least           greatest        source
+============================================== =========== =============== =============== ======
+-3 dB corner in every sample (MHz)             1.6 to 2.5  1.646           1.668           S
+                                                           1.640           1.663           X
+untrimmed offset of out from vref (mV)         +-20        -9.2            6.7             S
+                                                           -9.9            7.9             X
+============================================== =========== =============== =============== ======
+
+The error budget (Error budget) puts the offset at 14.0 mV for its systematic part plus 3.2 sigma, and the spread of the corner factor over the crossing grid at 1.022 against the 1.024 that the passives leave.
+
+Start-up and enable
+-------------------
+
+The bias cell's start-up circuit kicks the beta multiplier out of its zero state on a supply ramp or at en's rising edge. The bus switch closes only after the replica loop has regulated for a delay, and opens on en's falling edge alone, ahead of the bias cell's off, so the bus is never left on a stage whose input is not held. The start-up bench runs the bias cell, the bus switch and cdba1 with the other stages' gate loads, from supply ramps of 1 us and 100 us, then disables for 20 us and enables again.
+
+========== ============= ================ ================ ============== ================
+corner     supply ramp   supply to bias   enable to bias   start-up row   bus excursion
+           (us)          settled (us)     settled (us)     (us)           (mV)
+========== ============= ================ ================ ============== ================
+tt         1             1.77             1.90             1.90           6.9
+tt         100           3.60             1.90             3.60           6.9
+slow_cold  1             2.07             2.18             2.18           6.1
+slow_cold  100           5.16             2.18             5.16           6.1
+slow_hot   1             2.21             2.31             2.31           5.1
+slow_hot   100           4.10             2.31             4.10           5.1
+fast_cold  1             1.40             1.57             1.57           8.1
+fast_cold  100           3.26             1.57             3.26           8.1
+fast_hot   1             2.08             2.13             2.13           4.5
+fast_hot   100           2.68             2.13             2.68           8.6
+========== ============= ================ ================ ============== ================
+
+Each time runs from the supply's 90% point or from en's rising edge to the moment that every bias current stays within 5% of its final value. The start-up row's limit is 10 us, and the bus excursion's (the largest distance of iin from vref through power-up, disable and enable, a row of the project's own) is 50 mV. The figures are from the startup bench of the CI run (S).
+
+.. image:: datasheet_startup.png
+
+Bus and ADC interface
+---------------------
+
+iin is a virtual ground at vref. The bus may present up to 1 MOhm in parallel with 2 pF, and the input sensor's loop holds its phase margin with that source (at least 48.2 degrees over the five corners). While en is low the bus switch is open and iin floats with the bus. out sits at vref plus the filter's offset and drives the ADC's sampling switch directly. The hold capacitor's charge at each 4 MHz clock edge is carried by the follower, whose loop keeps at least 50.4 degrees of phase margin with that load, and the THD row is measured with the switch clocked.
+
+Model
+-----
+
+model/cdba.va is the view for system simulation. Each CDBA is an inverting and a non-inverting current path into z, each behind an input resistance and inductance, and a follower from z to w behind its output impedance. The block bench (benches/block.sp) measures every parameter at the corner, on the netlist that the model stands for.
+
+============================= =========================================================================================================
+term                          from the block bench
+============================= =========================================================================================================
+beta_p, beta_n                current gains at 100 kHz, z held at its level
+tau, zero                     a pole and a zero per path from its phase and magnitude at 2 MHz
+beta_p_z, beta_n_z            each gain's change per volt of z, 50 mV either side of its level
+rin, lin                      each input's resistance at 100 kHz and inductance at 2 MHz
+h2_in, h3_in                  each input's curvature, from a DC sweep to four times full scale
+h2, h3, clip_low, clip_high   each path's curvature and the current at which it clips
+gz, cpar                      z's conductance and capacitance
+alpha, alpha_pole, alpha_zero the follower's gain and its rise toward 2 MHz
+h2_w, h3_w, clip_low_w        the follower's curvature and its clipping toward vss
+rout, lout, rout_hf           output resistance, inductance, and the resistance near 100 MHz
+h2_out, clip_low_out, r_clip  the output's curvature against load current, the current that it can source, and the resistance beyond it
+============================= =========================================================================================================
+
+The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.81% of the schematic filter's and within 0.86% of the extracted filter's, where the limit is 3%. At the THD row's point it gives -60.2 dB at tt and -58.3 dB at worst (fast_cold), against the transistors' -56.3 and -54.0 dB. At 20 kHz and full scale at tt the model (``make linearity``, parameters from the extracted CDBA, the ADC's switch held closed) gives -63.6 dB and the schematic transistors with 2 pF on out (a copy of the thd deck, run by hand) -63.4 dB, and the gap at 200 kHz lies in the third and fifth harmonics that the clock's charge kicks raise through the follower's output stage, which the model carries only as a static current limit (Design failures, Model THD against the transistors).
+
+THD over amplitude and frequency (``make linearity``, Linearity of the model) runs on the model with its parameters from the extracted CDBA.
+
+.. image:: datasheet_thd.png
+
+Plots
+-----
+
+.. image:: datasheet_response.png
+
+.. image:: datasheet_noise.png
+
+.. image:: cdba_layout.png
+
+The plots are written by ``make datasheet`` from the tables of the runs named above, and the layout by ``make picture``.
+
+Not verified
+------------
+
+- No silicon has been measured. Every figure is a simulation with the kit's models.
+- Noise is an estimate from .noise on the enabled filter with the sampling switch held. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise folded by the clocked load is not included.
+- The long transients (THD, function, start-up, follower headroom), the stability runs and power ran on the schematic only. The stability bench opens loops inside the leaf cells, which the flat extraction does not have, and the transients run about twelve times slower on the extraction.
+- signoff's own LVS, extraction and extracted simulation of the drawn CDBA stop at the isolated p-well of M6. Magic and netgen stand in (``make own-lvs``, ``make own-extract``), and the rows above marked X ran on that extraction.
+- Open items are listed in signoff/pending, which CI prints. They are signoff's LVS, extraction and extracted simulation of the drawn CDBA (the isolated p-well), the noise stretch row (320.8 uVrms at fast_hot against 300, with three attempts in Design failures), and the headroom of the input sensors' M1, which a swing run with probes on the sensors found 41 to 48 mV into triode in cdba1 and cdba2 at fast_hot with a full-scale tone at 1.78 to 2.4 MHz and which no row judges yet.

@@ -29,41 +29,44 @@ vref is 0.27 V. The input sensor's sink MS sits at Vds = vref and must stay satu
 
 ## Results
 
-The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. The run is the full `signoff run signoff/cumlad.toml` of CI on revision 66309e6 (five corners, 30 mismatch samples at slow_cold, the planted faults); its spec/table.md and spec/values.csv under build/signoff/cumlad hold every corner and sample.
+The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. The run is the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision bfe37ad (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught), which ended SIGNOFF PASS; its spec/table.md and spec/values.csv under build/signoff/cumlad hold every corner and sample.
 
-The extracted figures come from `make own-check` on the same revision: the configuration build/own/cumlad_extracted.toml, written by layout/extracted_config.py, runs the rows whose benches take the whole CDBA (ac, rin, model) with the project's own extraction of the drawn cell (build/extracted/cdba_own.spice, Magic with the isolbox restored) in all five instances. signoff prints those rows as "met on the schematic", because it takes that netlist as a schematic. The long transients (thd, function, swing, startup) run about twelve times slower on the extraction and were not run on it, and the stab bench opens loops inside the leaves, which the flat extraction does not have.
+The extracted figures come from `make own-check` in the same run. The configuration build/own/cumlad_extracted.toml, written by layout/extracted_config.py, runs the rows whose benches take the whole CDBA (ac, rin, model) with the project's own extraction of the drawn cell (build/extracted/cdba_own.spice, Magic with the isolbox restored) in all five instances. signoff prints those rows as "met on the schematic", because it takes that netlist as a schematic. The long transients (thd, function, swing, startup) run about twelve times slower on the extraction and were not run on it, and the stab bench opens loops inside the leaves, which the flat extraction does not have. The model rows take the model's parameters from the block bench on the same netlist as the filter that they are compared with.
 
 | row | limit | schematic, tt | schematic, worst (corner) | extracted, worst (corner) | status |
 |---|---|---|---|---|---|
 | -3 dB corner (MHz) | 1.6 to 2.5 | 1.976 | 1.613 (fast_hot), 2.445 (fast_cold) | 1.608 (fast_hot), 2.446 (fast_cold) | met |
 | corner at tt (MHz) | 1.94 to 2.06 | 1.976 | | 1.973 | met |
-| passband deviation to 0.8 fc (dB) | at most 0.5 | | 0.093 (slow_hot) | 0.145 (fast_cold) | met |
-| attenuation at 10 MHz (dB) | at least 50 | | 61.8 (fast_cold) | 60.6 (fast_cold) | met |
-| input resistance at p, 100 kHz (Ohm) | at most 400 | | 71.2 (slow_hot) | 71.3 (slow_hot) | met |
-| input resistance at n, 100 kHz (Ohm) | at most 400 | | 41.0 (slow_hot) | 25.7 (slow_hot) | met |
+| passband deviation to 0.8 fc (dB) | at most 0.5 | 0.047 | 0.093 (slow_hot) | 0.145 (fast_cold) | met |
+| attenuation at 10 MHz (dB) | at least 50 | 73.3 | 61.8 (fast_cold) | 60.6 (fast_cold) | met |
+| input resistance at p, 100 kHz (Ohm) | at most 400 | 47.0 | 71.2 (slow_hot) | 71.3 (slow_hot) | met |
+| input resistance at n, 100 kHz (Ohm) | at most 400 | 25.7 | 41.0 (slow_hot) | 26.7 (slow_hot) | met |
 | THD, 200 kHz, 150 mVpp, clocked load (dB) | at most -40 | -56.3 | -54.0 (fast_hot) | not run | met |
 | THD, stretch (dB) | at most -46 | -56.3 | -54.0 (fast_hot) | not run | met (stretch) |
 | corner over 30 mismatch samples (MHz) | 1.6 to 2.5 | | 1.646 (slow_cold) | 1.640 (slow_cold) | met |
 | offset over 30 mismatch samples (mV) | +-20 | | -9.2 (slow_cold) | -9.9 (slow_cold) | met |
-| power at 1.2 V, 27 C (mW) | at most 1.6 | 1.22 | | not run | met |
+| power at 1.2 V, 27 C (mW) | at most 1.6 | 1.224 | | not run | met |
 | output noise, 10 kHz to 2 MHz, from .noise (uVrms, stretch) | at most 300 | 270.9 | 320.8 (fast_hot) | not run | missed (stretch) |
-| transimpedance from power-up (dB Ohm) | 78.5 to 81.5 | | 78.95 (fast_cold), 80.91 | not run | met |
-| start-up (us) | at most 10 | | 5.2 (slow_cold, 100 us ramp) | not run | met |
-| phase margin, input sensor (deg) | at least 45 | | 48.2 (fast_cold) | not run | met |
-| phase margin, follower (deg) | at least 45 | | 50.4 (fast_cold) | not run | met |
-| phase margin, vcg replica loop (deg) | at least 45 | | 64.6 (fast_cold) | not run | met |
-| model corner against transistors (%) | at most 3 | | 0.93 (slow_cold) | 1.68 (slow_cold) | met |
-| model's own corner (MHz) | 1.6 to 2.5 | | 1.619 (fast_hot) | 1.624 (fast_hot) | met |
-| follower M6 headroom at 1.2 fc (mV) | at least 0 | | 220.7 (fast_hot) | not run | met |
-| follower M7 headroom at 1.2 fc (mV) | at least 0 | | 47.1 (fast_hot) | not run | met |
-| follower M9, MCG, MS headroom (mV) | at least 0 | | 109.9, 80.5, 79.7 | not run | met |
-| bus excursion from vref, power-up and enable (mV) | at most 50 | | 8.6 (fast_hot, 100 us ramp) | not run | met |
+| transimpedance from power-up (dB Ohm) | 78.5 to 81.5 | 79.97 | 78.95 (fast_cold), 80.91 (slow_hot) | not run | met |
+| start-up (us) | at most 10 | 3.60 | 5.16 (slow_cold, 100 us ramp) | not run | met |
+| phase margin, input sensor (deg) | at least 45 | 53.8 | 48.2 (fast_cold) | not run | met |
+| phase margin, follower (deg) | at least 45 | 53.3 | 50.4 (fast_cold) | not run | met |
+| phase margin, vcg replica loop (deg) | at least 45 | 65.0 | 64.6 (fast_cold) | not run | met |
+| model corner against transistors (%) | at most 3 | 0.32 | 0.81 (slow_hot) | 0.86 (slow_hot) | met |
+| model's own corner (MHz) | 1.6 to 2.5 | 1.982 | 1.625 (fast_hot) | 1.620 (fast_hot) | met |
+| model THD at the THD row's point (dB) | at most -40 | -60.2 | -58.3 (fast_cold) | -58.2 (fast_cold) | met |
+| follower M6 headroom at 1.2 fc (mV) | at least 0 | 304.7 | 220.7 (fast_hot) | not run | met |
+| follower M7 headroom at 1.2 fc (mV) | at least 0 | 72.9 | 47.1 (fast_hot) | not run | met |
+| follower M9, MCG, MS headroom (mV) | at least 0 | 269.0, 104.9, 211.2 | 109.8 (slow_hot), 80.5 (slow_hot), 79.7 (fast_hot) | not run | met |
+| bus excursion from vref, power-up and enable (mV) | at most 50 | 6.9 | 8.6 (fast_hot, 100 us ramp) | not run | met |
 
-The last four rows and the model's own corner are the project's own. The headroom rows run a full-scale tone at 2.4 MHz through the filter and read Vds - Vdsat of each follower device, sample by sample, in all five CDBAs.
+The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone at 2.4 MHz through the filter and read Vds - Vdsat of each follower device, sample by sample, in all five CDBAs. The model's THD is 2 to 5 dB lower than the transistors' at the same corner, because it misses part of the third and fifth harmonics that the clocked load's charge raises (doc/failures.rst, Model THD against the transistors).
 
-Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, doc/crossings.rst), every row that the grid runs holds at every point: the corner runs from 1.602 to 2.498 MHz, the passband deviation is at most 0.163 dB and THD at most -54.0 dB. The error budget over the same grid (``make budget``, doc/budget.rst) gives a corner factor that spreads 1.022 against the 1.024 that the passives leave.
+Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision f3a29cf, whose circuit and benches are those of bfe37ad, doc/crossings.rst), every row that the grid runs holds at every point: the corner runs from 1.602 to 2.498 MHz, the passband deviation is at most 0.163 dB, THD at most -54.0 dB and the phase margins at least 48.0 degrees. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.022 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity`).
 
-Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in), and the datasheet.
+Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; and the input sensors' headroom at full scale near the corner, which no row judges yet.
+
+doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run and of `make linearity`).
 
 ![Response at tt](doc/response_tt.png)
 
@@ -80,6 +83,7 @@ The project needs ngspice 45, xschem, OpenVAF, KLayout, Magic, netgen, GNU make,
     make budget      # the error budget over the crossing grid
     make crossings   # the short benches over the crossing grid, into doc/crossings.rst
     make linearity   # THD of the model over amplitude and frequency, into doc/linearity.rst
+    make datasheet   # the datasheet's plots, from the last full signoff run and make linearity
 
 `bash .ci/run` installs the packages and runs `make test`, as CI does.
 
@@ -93,4 +97,4 @@ The project needs ngspice 45, xschem, OpenVAF, KLayout, Magic, netgen, GNU make,
 | layout | the CDBA's layout script, the two rule checks, the project's own LVS and extraction, and the picture |
 | signoff | the configurations, the locked limits and the open items |
 | tests | pytest tests; tests/cases holds inputs that the project wrote, tests/faults the planted faults |
-| doc | design review, error budget, crossings, linearity, failures, and the plots |
+| doc | the datasheet, design review, error budget, crossings, linearity, failures, and the plots |

@@ -12,19 +12,19 @@ Run: ``make budget`` on the revision that the README describes.
 
 D runs from 0.994 (ff, wcs, 1.32 V, -40 C) to 1.015 (ss, wcs, 1.08 V, 85 C), a spread of 1.022 against the 1.024 that the passives leave. Its spread by term, with the rest of the CDBA ideal:
 
-===================== ======
-term                  spread
-===================== ======
-delay                 1.0104
-r_in                  1.0010
-L_in                  1.0087
-alpha                 1.0106
-beta                  1.0012
-z node                1.0083
-follower output       1.0054
-all but delay         1.0177
+======================= ======
+term                    spread
+======================= ======
+delay                   1.0104
+r_in                    1.0010
+L_in                    1.0087
+alpha                   1.0106
+beta                    1.0012
+z node                  1.0083
+follower output         1.0054
+all but delay           1.0177
 input stages and mirror 1.0121
-===================== ======
+======================= ======
 
 D moves mostly with the supply: it is 1.006 to 1.015 at 1.08 V and 0.994 to 1.001 at 1.32 V. The bias law's unit current rises about 11% from 1.08 to 1.32 V, which lowers L_in and moves the mirror's cancellation. The first cut spread 1.143, with the delay and its series rppd alone at 1.187 (Design failures, Corner over the crossing grid).
 

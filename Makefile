@@ -65,14 +65,17 @@ crossings: netlist model
 	$(PYTHON) model/crossings.py --out build/crossings
 
 # THD of the model over amplitude and frequency, recorded in doc/linearity.rst; its parameters come from the
-# block bench on the project's own extraction of the drawn CDBA, at tt and at the corner of the worst THD
+# block bench on the project's own extraction of the drawn CDBA, at tt and at the corner of the worst THD, and
+# the schematic filter runs at full scale beside it
 linearity_corners := tt fast_hot
 
 linearity: netlist model own-extract
 	$(PYTHON) layout/extracted_config.py
 	@set -e; for corner in $(linearity_corners); do \
-		signoff sim build/own/cumlad_extracted.toml model --corner $$corner --samples 0 --out build/linearity/$$corner & done; wait
-	$(PYTHON) model/linearity.py $(foreach corner,$(linearity_corners),build/linearity/$(corner)/spec/model/$(corner))
+		signoff sim build/own/cumlad_extracted.toml model --corner $$corner --samples 0 --out build/linearity/$$corner & \
+		signoff sim signoff/cumlad.toml thd --corner $$corner --samples 0 --out build/linearity/thd_$$corner & done; wait
+	$(PYTHON) model/linearity.py $(foreach corner,$(linearity_corners),build/linearity/$(corner)/spec/model/$(corner)) \
+		--transistors $(foreach corner,$(linearity_corners),build/linearity/thd_$(corner)/spec/thd/$(corner))
 
 # the datasheet's plots, from the tables of the last full signoff run and of make linearity
 datasheet: picture

@@ -149,5 +149,50 @@ ac lin 3 100k 200k
 let beta_n_z_plus = real(-i(vz)[0] / (1 + i(vsn)[0]))
 print beta_n_z_plus
 alter in ac = 0
+alter vzset dc = $z_mid
+
+* each path's delay and input inductance with 7.5 uA of DC in the path, either way
+alter ip dc = -7.5u
+alter ip ac = 1
+alter in ac = 0
+ac lin 20 100k 2meg
+let hp = i(vz) / (1 + i(vsp))
+let tau_p_ns_minus = 1e9 * tan(-cph(hp[19])) / (2 * pi * 2e6)
+let zp = v(p) / (1 + i(vsp))
+let lin_p_uh_minus = 1e6 * imag(zp[19]) / (2 * pi * 2e6)
+print tau_p_ns_minus lin_p_uh_minus
+alter ip dc = 0
+alter in dc = -7.5u
+alter ip ac = 0
+alter in ac = 1
+ac lin 20 100k 2meg
+let hn = -i(vz) / (1 + i(vsn))
+let tau_n_ns_minus = 1e9 * tan(-cph(hn[19])) / (2 * pi * 2e6)
+let zn = v(n) / (1 + i(vsn))
+let lin_n_uh_minus = 1e6 * imag(zn[19]) / (2 * pi * 2e6)
+print tau_n_ns_minus lin_n_uh_minus
+alter in dc = 0
+alter in ac = 0
+alter ip dc = 7.5u
+alter ip ac = 1
+alter in ac = 0
+ac lin 20 100k 2meg
+let hp = i(vz) / (1 + i(vsp))
+let tau_p_ns_plus = 1e9 * tan(-cph(hp[19])) / (2 * pi * 2e6)
+let zp = v(p) / (1 + i(vsp))
+let lin_p_uh_plus = 1e6 * imag(zp[19]) / (2 * pi * 2e6)
+print tau_p_ns_plus lin_p_uh_plus
+alter ip dc = 0
+alter in dc = 7.5u
+alter ip ac = 0
+alter in ac = 1
+ac lin 20 100k 2meg
+let hn = -i(vz) / (1 + i(vsn))
+let tau_n_ns_plus = 1e9 * tan(-cph(hn[19])) / (2 * pi * 2e6)
+let zn = v(n) / (1 + i(vsn))
+let lin_n_uh_plus = 1e6 * imag(zn[19]) / (2 * pi * 2e6)
+print tau_n_ns_plus lin_n_uh_plus
+alter in dc = 0
+alter in ac = 0
 .endc
 .end

@@ -34,26 +34,32 @@ def response(run, png):
 
 def distortion(linearity, values, png):
     rows = list(csv.DictReader(linearity.open()))
-    fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for corner in sorted({row["corner"] for row in rows}, key=CORNERS.index):
+    corners = sorted({row["corner"] for row in rows}, key=CORNERS.index)
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner in corners:
         for frequency in ("20000", "200000", "1e+06"):
             points = sorted((float(row["amplitude_fs"]), float(row["thd_db"])) for row in rows
                             if row["corner"] == corner and row["load"] == "tracking" and row["frequency_hz"] == frequency)
             if points:
                 amplitude, thd = zip(*points)
-                axis.plot(amplitude, thd, marker="o", markersize=3,
-                          label=f"model, {corner}, {float(frequency) / 1e3:g} kHz")
-    transistors = [(row["where"], float(row["value"])) for row in csv.DictReader(values.open()) if row["row"] == "thd"]
-    for where, thd in transistors:
-        axis.plot([1.0], [thd], "k^", markersize=5)
-    if transistors:
-        axis.plot([], [], "k^", label="transistors, clocked load, 200 kHz")
-    axis.axhline(-40, color="red", linewidth=0.8, label="limit")
-    axis.set_xlabel("amplitude (of 15 uApp full scale)")
-    axis.set_ylabel("THD (dB)")
-    axis.grid(True, alpha=0.3)
-    axis.set_title("THD over amplitude")
-    axis.legend(fontsize=6)
+                left.plot(amplitude, thd, marker="o", markersize=3, label=f"model, {corner}, {float(frequency) / 1e3:g} kHz")
+        for load, style, name in (("tracking", "-", "model"), ("transistors", "--", "transistors")):
+            points = sorted((float(row["frequency_hz"]), float(row["thd_db"])) for row in rows
+                            if row["corner"] == corner and row["load"] == load and row["amplitude_fs"] == "1")
+            if points:
+                frequency, thd = zip(*points)
+                right.semilogx(frequency, thd, style, marker="o", markersize=3, label=f"{name}, {corner}")
+    transistors = [float(row["value"]) for row in csv.DictReader(values.open()) if row["row"] == "thd"]
+    left.plot([1.0] * len(transistors), transistors, "k^", markersize=5, label="transistors, clocked load, 200 kHz")
+    for axis in (left, right):
+        axis.axhline(-40, color="red", linewidth=0.8, label="limit at 200 kHz")
+        axis.set_ylabel("THD (dB)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=6)
+    left.set_xlabel("amplitude (of 15 uApp full scale)")
+    left.set_title("THD over amplitude")
+    right.set_xlabel("frequency (Hz), full scale, switch held closed")
+    right.set_title("THD over frequency")
     fig.tight_layout()
     fig.savefig(png)
 

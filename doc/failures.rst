@@ -147,7 +147,17 @@ The first THD run of the Verilog-A ladder stopped at 0.6 us with 'timestep too s
 Model THD against the transistors
 ---------------------------------
 
-With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Copies of the thd bench's deck at tt, run by hand on the schematic, separated the gap. With the clocked switch replaced by 2 pF on out the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone into the same load), so the missing term was static. The model's second harmonic grew stage by stage less than the transistors', starting at z1. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z. With it the model reads -60.2 dB at tt and -58.9 dB at fast_hot with the clocked load, and -63.6 dB at 20 kHz with the switch held closed (``make linearity``, parameters from the extracted CDBA), where the transistors give -63.4 dB with 2 pF on out. The remaining 4 dB at 200 kHz with the clocked load lies in the third and fifth harmonics (the transistors' -63.0 and -62.2 dB against the model's -66.8 and -67.1 dB at tt), which come from the hold capacitor's charge at each clock edge through the follower's large-signal output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge, and the gap is left as it stands. The project's own row model_thd prints the model's figure at that point in the same table as the transistors' thd row.
+With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Copies of the thd bench's deck at tt, run by hand on the schematic, separated the gap. With the clocked switch replaced by 2 pF on out the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone into the same load), so most of the missing term was static. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z.
+
+``make linearity`` then ran the schematic filter at full scale beside the model, and the transistors' second harmonic rose about 5 dB an octave above 200 kHz (-47.0 dB at 1 MHz at tt) while the model's stayed near -60 dB. The block bench found the n path's delay 0.78 ns longer with 7.5 uA in the path than with -7.5 uA, because the gate resistor's zero cancels a mirror pole that moves with the current, and each input's inductance 30% larger. A delay that moves with the current gives a second harmonic that grows with frequency. The bench now measures each path's delay and inductance at both currents, and the model carries their slopes (tau_p_slope, tau_n_slope, lin_p_slope, lin_n_slope). With these terms the model at tt is within 0.4 dB of the transistors up to 200 kHz and within 2 dB at 1 MHz (doc/linearity.rst).
+
+Three gaps remain, and the model is optimistic in each.
+
+- At fast_hot the model reads 3 dB better than the transistors at 20 kHz and 7.5 dB better at 1 MHz (-51.1 against -43.6 dB). There M1 of the p sensors leaves saturation at full scale from about 300 kHz up (5 mV of margin at 200 kHz, 41 to 50 mV into triode from 1 to 2.4 MHz, in a swing run with probes on the sensors), which no DC sweep at z's level shows.
+- At 2 MHz the model reads 8 to 13 dB better than the transistors (-59.1 against -51.3 dB at tt).
+- With the clocked load at 200 kHz the model reads 2 to 4 dB better, in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge.
+
+These gaps are listed in signoff/pending. The project's own row model_thd prints the model's figure at the THD row's point in the same table as the transistors' thd row.
 
 Output noise, stretch row
 -------------------------

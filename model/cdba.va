@@ -29,10 +29,14 @@ module cdba(p, n, z, w, ref);
     parameter real lout = 0.0;
     parameter real rout_hf = 1e6;
 
-    // large signal: each gain's change per V of z, curvature per A or V of input, and the input at
-    // which each transfer clips
+    // large signal: each gain's change per V of z, each delay's and input inductance's change per A
+    // of input, curvature per A or V of input, and the input at which each transfer clips
     parameter real beta_p_z = 0.0;
     parameter real beta_n_z = 0.0;
+    parameter real tau_p_slope = 0.0;
+    parameter real tau_n_slope = 0.0;
+    parameter real lin_p_slope = 0.0;
+    parameter real lin_n_slope = 0.0;
     parameter real h2_in_p = 0.0;
     parameter real h3_in_p = 0.0;
     parameter real h2_in_n = 0.0;
@@ -72,14 +76,18 @@ module cdba(p, n, z, w, ref);
 
     analog begin
         // inputs
-        V(bp) <+ rin_p * (I(bp) + h2_in_p * I(bp) * I(bp) + h3_in_p * I(bp) * I(bp) * I(bp)) + lin_p * ddt(I(bp));
-        V(bn) <+ rin_n * (I(bn) + h2_in_n * I(bn) * I(bn) + h3_in_n * I(bn) * I(bn) * I(bn)) + lin_n * ddt(I(bn));
+        V(bp) <+ rin_p * (I(bp) + h2_in_p * I(bp) * I(bp) + h3_in_p * I(bp) * I(bp) * I(bp))
+                 + (lin_p + lin_p_slope * I(bp)) * ddt(I(bp));
+        V(bn) <+ rin_n * (I(bn) + h2_in_n * I(bn) * I(bn) + h3_in_n * I(bn) * I(bn) * I(bn))
+                 + (lin_n + lin_n_slope * I(bn)) * ddt(I(bn));
 
         // current paths: V(up) is the p path's current into z, in amperes
         path_p = limit(I(bp) + h2_p * I(bp) * I(bp) + h3_p * I(bp) * I(bp) * I(bp), clip_low_p, clip_high_p, knee_i);
         path_n = limit(I(bn) + h2_n * I(bn) * I(bn) + h3_n * I(bn) * I(bn) * I(bn), clip_low_n, clip_high_n, knee_i);
-        I(up) <+ V(up) + tau_p * ddt(V(up)) - beta_p * (1 + beta_p_z * V(z, ref)) * (path_p + zero_p * ddt(I(bp)));
-        I(un) <+ V(un) + tau_n * ddt(V(un)) - beta_n * (1 + beta_n_z * V(z, ref)) * (path_n + zero_n * ddt(I(bn)));
+        I(up) <+ V(up) + tau_p * ddt(V(up))
+                 - beta_p * (1 + beta_p_z * V(z, ref)) * (path_p + (zero_p - tau_p_slope * I(bp)) * ddt(I(bp)));
+        I(un) <+ V(un) + tau_n * ddt(V(un))
+                 - beta_n * (1 + beta_n_z * V(z, ref)) * (path_n + (zero_n - tau_n_slope * I(bn)) * ddt(I(bn)));
 
         // z node
         I(z, ref) <+ V(un) - V(up) + gz * V(z, ref) + cpar * ddt(V(z, ref));

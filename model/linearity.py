@@ -22,6 +22,7 @@ import measure  # noqa: E402
 FULL_SCALE = 7.5e-6
 AMPLITUDES = (0.25, 0.5, 1.0, 1.5, 2.0)
 FREQUENCIES = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6)
+COMPARED = (20e3, 200e3, 500e3, 1e6, 2e6)
 PERIODS = 4
 
 
@@ -29,7 +30,7 @@ def tone_deck(text, amplitude, frequency, clocked):
     """The model_thd deck with its tone and load replaced; the record is PERIODS periods after settling."""
     settle = max(10e-6, 2 / frequency)
     stop = settle + PERIODS / frequency
-    step = min(2e-9, 1 / frequency / 512)
+    step = min(2e-9, 1 / frequency / 512) if clocked else 1 / frequency / 512
     if not clocked:
         text = re.sub(r"(?m)^xload out clock clkdd 0 sample_clocked$", "xload out vdd 0 sample_load", text)
     control = (f".control\nalter @ibus[sin] = [ 0 {amplitude:.6g} {frequency:.6g} ]\n"
@@ -37,8 +38,10 @@ def tone_deck(text, amplitude, frequency, clocked):
     return re.sub(r"(?s)\.control.*?\.endc", lambda _: control, text)
 
 
-def run(folder, text, amplitude, frequency, clocked):
+def run(folder, text, amplitude, frequency, clocked, cells=None):
     folder.mkdir(parents=True, exist_ok=True)
+    if cells:
+        (folder / "cells.spice").write_text(cells.read_text())
     (folder / "tone.sp").write_text(tone_deck(text, amplitude, frequency, clocked))
     done = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "tone.log").write_text(done.stdout + done.stderr)
@@ -73,6 +76,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/linearity")
     parser.add_argument("--doc", default="doc/linearity.rst")
     parser.add_argument("--source", default="the project's own extraction of the drawn CDBA")
+    parser.add_argument("--transistors", nargs="*", default=[],
+                        help="thd bench folders of the schematic, one a corner, run at full scale beside the model")
     parser.add_argument("--workers", type=int, default=4)
     args = parser.parse_args(argv)
     out = ROOT / args.out
@@ -94,8 +99,18 @@ def main(argv=None):
             folder = out / "runs" / f"{corner}_clocked"
             spiceinit(folder)
             jobs[corner, 1.0, 200e3, True] = pool.submit(run, folder, text, FULL_SCALE, 200e3, True)
+        transistor_jobs = {}
+        for corner_folder in map(Path, args.transistors):
+            corner = corner_folder.name
+            text = (corner_folder / "run.sp").read_text()
+            for frequency in COMPARED:
+                folder = out / "transistors" / f"{corner}_{frequency:g}"
+                spiceinit(folder)
+                transistor_jobs[corner, frequency] = pool.submit(run, folder, text, FULL_SCALE, frequency, False,
+                                                                 corner_folder / "cells.spice")
         try:
             results = {key: job.result() for key, job in jobs.items()}
+            transistors = {key: job.result() for key, job in transistor_jobs.items()}
         except (RuntimeError, measure.BadInput) as error:
             print(f"linearity: {error}", file=sys.stderr)
             return 1
@@ -103,6 +118,9 @@ def main(argv=None):
     lines = ["corner,amplitude_fs,frequency_hz,load,thd_db,hd2_db,hd3_db,out_mvpp"]
     for (corner, ratio, frequency, clocked), figures in results.items():
         lines.append(f"{corner},{ratio:g},{frequency:g},{'clocked' if clocked else 'tracking'},{figures['thd_db']:.2f},"
+                     f"{figures['hd2_db']:.2f},{figures['hd3_db']:.2f},{figures['fundamental_mvpp']:.2f}")
+    for (corner, frequency), figures in transistors.items():
+        lines.append(f"{corner},1,{frequency:g},transistors,{figures['thd_db']:.2f},"
                      f"{figures['hd2_db']:.2f},{figures['hd3_db']:.2f},{figures['fundamental_mvpp']:.2f}")
     (out / "linearity.csv").write_text("\n".join(lines) + "\n")
 
@@ -126,6 +144,14 @@ def main(argv=None):
         doc += [f"At 200 kHz and full scale the clocked load gives {clocked['thd_db']:.1f} dB "
                 f"(second harmonic {clocked['hd2_db']:.1f} dB, third {clocked['hd3_db']:.1f} dB) against "
                 f"{tracking['thd_db']:.1f} dB tracking.", ""]
+        if any(key[0] == corner for key in transistors):
+            doc += ["The schematic filter at the same corner, full scale, with the same held switch, beside the model.",
+                    "Where the two differ the model lacks a term (Design failures, Model THD against the transistors).", ""]
+            header = ["frequency", "model THD", "transistors THD", "model HD2", "transistors HD2"]
+            rows = [[f"{frequency / 1e3:g} kHz", f"{results[corner, 1.0, frequency, False]['thd_db']:.1f}",
+                     f"{transistors[corner, frequency]['thd_db']:.1f}", f"{results[corner, 1.0, frequency, False]['hd2_db']:.1f}",
+                     f"{transistors[corner, frequency]['hd2_db']:.1f}"] for frequency in COMPARED]
+            doc += rst_table(header, rows) + [""]
     (ROOT / args.doc).write_text("\n".join(doc))
     print("\n".join(doc))
     return 0

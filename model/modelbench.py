@@ -149,6 +149,8 @@ def model_cells(values, terms):
     parameters["alpha_pole"], parameters["alpha_zero"] = corners.alpha_shape(values)
     for path in ("p", "n"):
         parameters[f"beta_{path}_z"] = (values[f"beta_{path}_z_plus"] - values[f"beta_{path}_z_minus"]) / (0.1 * values[f"beta_{path}"])
+        parameters[f"tau_{path}_slope"] = (values[f"tau_{path}_ns_plus"] - values[f"tau_{path}_ns_minus"]) * 1e-9 / 15e-6
+        parameters[f"lin_{path}_slope"] = (values[f"lin_{path}_uh_plus"] - values[f"lin_{path}_uh_minus"]) * 1e-6 / 15e-6
     parameters |= terms
     cards = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     return f"""
@@ -190,7 +192,9 @@ def main(argv=None):
         values = simulate("block", deck("cdba parameters", args.header, args.netlist, body_of(ROOT / "benches/block.sp")), folder)
         missing = [key for key in ("z_v", "vref_v", "beta_p", "tau_p_ns", "mag_p", "beta_n", "tau_n_ns", "mag_n", "alpha", "rin_p_ohm",
                                    "lin_p_uh", "rin_n_ohm", "lin_n_uh", "gz_us", "cpar_pf", "rout_ohm", "lout_uh", "rout_hf_ohm",
-                                   "beta_p_z_minus", "beta_p_z_plus", "beta_n_z_minus", "beta_n_z_plus")
+                                   "beta_p_z_minus", "beta_p_z_plus", "beta_n_z_minus", "beta_n_z_plus",
+                                   "tau_p_ns_minus", "tau_p_ns_plus", "tau_n_ns_minus", "tau_n_ns_plus",
+                                   "lin_p_uh_minus", "lin_p_uh_plus", "lin_n_uh_minus", "lin_n_uh_plus")
                    if key not in values]
         if missing:
             raise RuntimeError(f"block bench printed no {', '.join(missing)}")

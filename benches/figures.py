@@ -36,7 +36,7 @@ def distortion(linearity, values, png):
     rows = list(csv.DictReader(linearity.open()))
     corners = sorted({row["corner"] for row in rows}, key=CORNERS.index)
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    for corner in corners:
+    for index, corner in enumerate(corners):
         for frequency in ("20000", "200000", "1e+06"):
             points = sorted((float(row["amplitude_fs"]), float(row["thd_db"])) for row in rows
                             if row["corner"] == corner and row["load"] == "tracking" and row["frequency_hz"] == frequency)
@@ -48,7 +48,7 @@ def distortion(linearity, values, png):
                             if row["corner"] == corner and row["load"] == load and row["amplitude_fs"] == "1")
             if points:
                 frequency, thd = zip(*points)
-                right.semilogx(frequency, thd, style, marker="o", markersize=3, label=f"{name}, {corner}")
+                right.semilogx(frequency, thd, style, color=f"C{index}", marker="o", markersize=3, label=f"{name}, {corner}")
     transistors = [float(row["value"]) for row in csv.DictReader(values.open()) if row["row"] == "thd"]
     left.plot([1.0] * len(transistors), transistors, "k^", markersize=5, label="transistors, clocked load, 200 kHz")
     for axis in (left, right):

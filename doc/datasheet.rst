@@ -71,9 +71,9 @@ Each row gives the least, typical and greatest figure over the five named corner
 
 Sources are named as follows.
 
-- S: schematic, the full ``signoff run signoff/cumlad.toml`` that ``bash .ci/run`` made on a clean clone of revision bfe37ad (build/signoff/cumlad/spec/values.csv).
+- S: schematic, the full ``signoff run signoff/cumlad.toml`` that ``bash .ci/run`` made on a clean clone of revision 60439d8 (build/signoff/cumlad/spec/values.csv).
 - X: extracted layout, ``make own-check`` in the same run: the rows whose benches take the whole CDBA, with the project's own extraction of the drawn CDBA in all five instances (build/signoff/cumlad-extracted/spec/values.csv).
-- G: schematic over the crossing grid, ``make crossings`` on revision f3a29cf, whose circuit and benches are those of bfe37ad (Crossings).
+- G: schematic over the crossing grid, ``make crossings`` on revision f3a29cf, whose circuit and the benches that the grid runs are those of 60439d8 (Crossings).
 - M: the Verilog-A model, fed at each corner from the block bench on the same netlist as the row's source.
 
 .. list-table::
@@ -166,16 +166,16 @@ Sources are named as follows.
      - S, G
    * - 
      - 
-     - -60.2
-     - -60.2
-     - -58.3 (fast_cold)
+     - -58.6
+     - -58.6
+     - -54.8 (slow_cold)
      - 
      - M from S
    * - 
      - 
-     - -60.2
-     - -60.2
-     - -58.2 (fast_cold)
+     - -58.5
+     - -58.5
+     - -54.7 (slow_cold)
      - 
      - M from X
    * - transimpedance at 100 kHz from power-up (dB Ohm)
@@ -256,7 +256,7 @@ Sources are named as follows.
      - 
      - M from X
 
-The figure marked as the worst of each row is named with its corner. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs. The own rows (follower headroom, bus excursion and the model's corner) are the project's, and the others the specification's.
+The figure marked as the worst of each row is named with its corner. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs. The rows on the follower's headroom, the bus excursion and the model's corner and THD are the project's own, and the others the specification's.
 
 Mismatch
 --------
@@ -309,25 +309,43 @@ Model
 
 model/cdba.va is the view for system simulation. Each CDBA is an inverting and a non-inverting current path into z, each behind an input resistance and inductance, and a follower from z to w behind its output impedance. The block bench (benches/block.sp) measures every parameter at the corner, on the netlist that the model stands for.
 
-============================= =========================================================================================================
-term                          from the block bench
-============================= =========================================================================================================
-beta_p, beta_n                current gains at 100 kHz, z held at its level
-tau, zero                     a pole and a zero per path from its phase and magnitude at 2 MHz
-beta_p_z, beta_n_z            each gain's change per volt of z, 50 mV either side of its level
-rin, lin                      each input's resistance at 100 kHz and inductance at 2 MHz
-h2_in, h3_in                  each input's curvature, from a DC sweep to four times full scale
-h2, h3, clip_low, clip_high   each path's curvature and the current at which it clips
-gz, cpar                      z's conductance and capacitance
-alpha, alpha_pole, alpha_zero the follower's gain and its rise toward 2 MHz
-h2_w, h3_w, clip_low_w        the follower's curvature and its clipping toward vss
-rout, lout, rout_hf           output resistance, inductance, and the resistance near 100 MHz
-h2_out, clip_low_out, r_clip  the output's curvature against load current, the current that it can source, and the resistance beyond it
-============================= =========================================================================================================
+================================== =========================================================================================================
+term                               from the block bench
+================================== =========================================================================================================
+beta_p, beta_n                     current gains at 100 kHz, z held at its level
+tau, zero                          a pole and a zero per path from its phase and magnitude at 2 MHz
+beta_p_z, beta_n_z                 each gain's change per volt of z, 50 mV either side of its level
+tau_p_slope, tau_n_slope           each path's delay against its current, from +-7.5 uA
+rin, lin, lin_p_slope, lin_n_slope each input's resistance at 100 kHz, inductance at 2 MHz and its slope against current
+h2_in, h3_in                       each input's curvature, from a DC sweep to four times full scale
+h2, h3, clip_low, clip_high        each path's curvature and the current at which it clips
+gz, cpar                           z's conductance and capacitance
+alpha, alpha_pole, alpha_zero      the follower's gain and its rise toward 2 MHz
+h2_w, h3_w, clip_low_w             the follower's curvature and its clipping toward vss
+rout, lout, rout_hf                output resistance, inductance, and the resistance near 100 MHz
+h2_out, clip_low_out, r_clip       the output's curvature against load current, the current that it can source, and the resistance beyond it
+================================== =========================================================================================================
 
-The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.81% of the schematic filter's and within 0.86% of the extracted filter's, where the limit is 3%. At the THD row's point it gives -60.2 dB at tt and -58.3 dB at worst (fast_cold), against the transistors' -56.3 and -54.0 dB. At 20 kHz and full scale at tt the model (``make linearity``, parameters from the extracted CDBA, the ADC's switch held closed) gives -63.6 dB and the schematic transistors with 2 pF on out (a copy of the thd deck, run by hand) -63.4 dB, and the gap at 200 kHz lies in the third and fifth harmonics that the clock's charge kicks raise through the follower's output stage, which the model carries only as a static current limit (Design failures, Model THD against the transistors).
+The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.81% of the schematic filter's and within 0.86% of the extracted filter's, where the limit is 3%. At the THD row's point, with the clocked load, it reads 0.4 to 3.5 dB better than the transistors (-58.6 against -56.3 dB at tt). With the ADC's switch held closed and full scale at tt it is within 0.4 dB of the schematic filter up to 200 kHz and within 2 dB at 1 MHz, but it is 7.5 dB optimistic at 1 MHz at fast_hot and 8 to 13 dB optimistic at 2 MHz, where the transistors have terms that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
 
-THD over amplitude and frequency (``make linearity``, Linearity of the model) runs on the model with its parameters from the extracted CDBA.
+THD over amplitude and frequency (``make linearity``, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the schematic filter runs at full scale beside it at tt and fast_hot.
+
+Linearity
+---------
+
+The THD row is judged at 200 kHz, full scale, with the clocked load, where the schematic filter gives -56.3 dB at tt and -54.0 dB at worst (fast_hot). In-band THD at full scale rises with frequency, nearly all second harmonic, because each path's delay and each input's inductance move with the signal current. With the ADC's switch held closed the schematic filter gives these figures at full scale.
+
+========= ======== ======== ======== ========= ========
+corner    20 kHz   200 kHz  500 kHz  1 MHz     2 MHz
+========= ======== ======== ======== ========= ========
+tt        -63.4    -59.6    -52.9    -47.0     -51.3
+fast_hot  -58.0    -54.6    -48.0    -43.6     -56.0
+slow_cold                            -42.5
+slow_hot                             -45.3
+fast_cold                            -48.3
+========= ======== ======== ======== ========= ========
+
+The rows for tt and fast_hot are from ``make linearity`` on revision 05c4cd9, and the 1 MHz figures at the other three corners from copies of the thd bench's deck at those corners, with the tone moved to 1 MHz and the switch held closed, run by hand on the same circuit. At fast_hot M1 of the p sensors leaves saturation at full scale from about 300 kHz up. Twice full scale is not run on the transistors; the model gives -42.9 dB at 1 MHz at tt, and it is optimistic there.
 
 .. image:: datasheet_thd.png
 
@@ -349,4 +367,4 @@ Not verified
 - Noise is an estimate from .noise on the enabled filter with the sampling switch held. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise folded by the clocked load is not included.
 - The long transients (THD, function, start-up, follower headroom), the stability runs and power ran on the schematic only. The stability bench opens loops inside the leaf cells, which the flat extraction does not have, and the transients run about twelve times slower on the extraction.
 - signoff's own LVS, extraction and extracted simulation of the drawn CDBA stop at the isolated p-well of M6. Magic and netgen stand in (``make own-lvs``, ``make own-extract``), and the rows above marked X ran on that extraction.
-- Open items are listed in signoff/pending, which CI prints. They are signoff's LVS, extraction and extracted simulation of the drawn CDBA (the isolated p-well), the noise stretch row (320.8 uVrms at fast_hot against 300, with three attempts in Design failures), and the headroom of the input sensors' M1, which a swing run with probes on the sensors found 41 to 48 mV into triode in cdba1 and cdba2 at fast_hot with a full-scale tone at 1.78 to 2.4 MHz and which no row judges yet.
+- Open items are listed in signoff/pending, which CI prints. They are signoff's LVS, extraction and extracted simulation of the drawn CDBA (the isolated p-well), the noise stretch row (320.8 uVrms at fast_hot against 300, with three attempts in Design failures), the headroom of the input sensors' M1, which a swing run with probes on the sensors found 41 to 50 mV into triode at fast_hot with a full-scale tone from 1 to 2.4 MHz and which no row judges yet, and the model's THD where it is optimistic.

@@ -155,7 +155,7 @@ Three gaps remain, and the model is optimistic in each.
 
 - At fast_hot the model reads 3 dB better than the transistors at 20 kHz and 7.5 dB better at 1 MHz (-51.1 against -43.6 dB). There M1 of the p sensors leaves saturation at full scale from about 300 kHz up (5 mV of margin at 200 kHz, 41 to 50 mV into triode from 1 to 2.4 MHz, in a swing run with probes on the sensors), which no DC sweep at z's level shows.
 - At 2 MHz the model reads 8 to 13 dB better than the transistors (-59.1 against -51.3 dB at tt).
-- With the clocked load at 200 kHz the model reads 2 to 4 dB better, in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge.
+- With the clocked load at 200 kHz the model reads 0.4 to 3.5 dB better over the five corners (CI run of revision 60439d8), in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge.
 
 These gaps are listed in signoff/pending. The project's own row model_thd prints the model's figure at the THD row's point in the same table as the transistors' thd row.
 

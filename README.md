@@ -29,7 +29,7 @@ vref is 0.27 V. The input sensor's sink MS sits at Vds = vref and must stay satu
 
 ## Results
 
-The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. The run is the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision bfe37ad (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught), which ended SIGNOFF PASS; its spec/table.md and spec/values.csv under build/signoff/cumlad hold every corner and sample.
+The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. The run is the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision 60439d8 (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught), which ended SIGNOFF PASS; its spec/table.md and spec/values.csv under build/signoff/cumlad hold every corner and sample.
 
 The extracted figures come from `make own-check` in the same run. The configuration build/own/cumlad_extracted.toml, written by layout/extracted_config.py, runs the rows whose benches take the whole CDBA (ac, rin, model) with the project's own extraction of the drawn cell (build/extracted/cdba_own.spice, Magic with the isolbox restored) in all five instances. signoff prints those rows as "met on the schematic", because it takes that netlist as a schematic. The long transients (thd, function, swing, startup) run about twelve times slower on the extraction and were not run on it, and the stab bench opens loops inside the leaves, which the flat extraction does not have. The model rows take the model's parameters from the block bench on the same netlist as the filter that they are compared with.
 
@@ -54,17 +54,17 @@ The extracted figures come from `make own-check` in the same run. The configurat
 | phase margin, vcg replica loop (deg) | at least 45 | 65.0 | 64.6 (fast_cold) | not run | met |
 | model corner against transistors (%) | at most 3 | 0.32 | 0.81 (slow_hot) | 0.86 (slow_hot) | met |
 | model's own corner (MHz) | 1.6 to 2.5 | 1.982 | 1.625 (fast_hot) | 1.620 (fast_hot) | met |
-| model THD at the THD row's point (dB) | at most -40 | -60.2 | -58.3 (fast_cold) | -58.2 (fast_cold) | met |
+| model THD at the THD row's point (dB) | at most -40 | -58.6 | -54.8 (slow_cold) | -54.7 (slow_cold) | met |
 | follower M6 headroom at 1.2 fc (mV) | at least 0 | 304.7 | 220.7 (fast_hot) | not run | met |
 | follower M7 headroom at 1.2 fc (mV) | at least 0 | 72.9 | 47.1 (fast_hot) | not run | met |
 | follower M9, MCG, MS headroom (mV) | at least 0 | 269.0, 104.9, 211.2 | 109.8 (slow_hot), 80.5 (slow_hot), 79.7 (fast_hot) | not run | met |
 | bus excursion from vref, power-up and enable (mV) | at most 50 | 6.9 | 8.6 (fast_hot, 100 us ramp) | not run | met |
 
-The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone at 2.4 MHz through the filter and read Vds - Vdsat of each follower device, sample by sample, in all five CDBAs. The model's THD is 2 to 5 dB lower than the transistors' at the same corner, because it misses part of the third and fifth harmonics that the clocked load's charge raises (doc/failures.rst, Model THD against the transistors).
+The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone at 2.4 MHz through the filter and read Vds - Vdsat of each follower device, sample by sample, in all five CDBAs. The model's THD is 0.4 to 3.5 dB lower than the transistors' at the same corner, because it misses part of the third and fifth harmonics that the clocked load's charge raises (doc/failures.rst, Model THD against the transistors).
 
-Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision f3a29cf, whose circuit and benches are those of bfe37ad, doc/crossings.rst), every row that the grid runs holds at every point: the corner runs from 1.602 to 2.498 MHz, the passband deviation is at most 0.163 dB, THD at most -54.0 dB and the phase margins at least 48.0 degrees. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.022 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity`).
+Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision f3a29cf, whose circuit and the benches that the grid runs are those of 60439d8, doc/crossings.rst), every row that the grid runs holds at every point: the corner runs from 1.602 to 2.498 MHz, the passband deviation is at most 0.163 dB, THD at most -54.0 dB and the phase margins at least 48.0 degrees. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.022 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity`), with the schematic filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency: the schematic filter gives -47.0 dB at 1 MHz at tt and -43.6 dB at fast_hot, where M1 of the p sensors leaves saturation.
 
-Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; and the input sensors' headroom at full scale near the corner, which no row judges yet.
+Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; the input sensors' headroom at full scale above about 300 kHz at fast_hot, which no row judges yet; and the model's THD, which is optimistic where the transistors have terms that it lacks.
 
 doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run and of `make linearity`).
 

@@ -345,7 +345,7 @@ slow_hot                             -45.3
 fast_cold                            -48.3
 ========= ======== ======== ======== ========= ========
 
-The rows for tt and fast_hot are from ``make linearity`` on revision 05c4cd9, and the 1 MHz figures at the other three corners from copies of the thd bench's deck at those corners, with the tone moved to 1 MHz and the switch held closed, run by hand on the same circuit. At fast_hot M1 of the p sensors leaves saturation at full scale from about 300 kHz up. Twice full scale is not run on the transistors; the model gives -42.9 dB at 1 MHz at tt, and it is optimistic there.
+The rows for tt and fast_hot are from ``make linearity`` on revision 05c4cd9, and the 1 MHz figures at the other three corners from copies of the thd bench's deck at those corners, with the tone moved to 1 MHz and the switch held closed, run directly with ngspice on the same circuit. At fast_hot M1 of the p sensors leaves saturation at full scale from about 300 kHz up. Twice full scale is not run on the transistors; the model gives -42.9 dB at 1 MHz at tt, and it is optimistic there.
 
 .. image:: datasheet_thd.png
 

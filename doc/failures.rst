@@ -147,7 +147,7 @@ The first THD run of the Verilog-A ladder stopped at 0.6 us with 'timestep too s
 Model THD against the transistors
 ---------------------------------
 
-With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Copies of the thd bench's deck at tt, run by hand on the schematic, separated the gap. With the clocked switch replaced by 2 pF on out the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone into the same load), so most of the missing term was static. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z.
+With the large-signal terms of each current path and of the follower fitted to the block bench's DC sweeps, the model gave -63.2 dB at the THD row's point at tt against -56.3 dB for the transistors, and -81 dB of second harmonic against -60 dB. Copies of the thd bench's deck at tt, run directly with ngspice on the schematic, separated the gap. With the clocked switch replaced by 2 pF on out the transistors still gave -59.6 dB, nearly all second harmonic, and a DC sweep of the bus current gave the same second harmonic at out (-64 dB at 7.5 uA, against -63.4 dB from a 20 kHz tone into the same load), so most of the missing term was static. Of the candidate terms, the curvature of the z node's capacitance (-0.17 per V) and of its conductance, and the follower's output resistance against load current, each give under -75 dB. The n path's gain changes by -0.57% per volt of z, because the mirror's output sits at z. In the ladder at low frequency i_p and i_n nearly cancel at z, and that change leaves a product of z's swing and the stage's current, which the loop must answer through the feedback resistors. The block bench now measures each path's gain 50 mV either side of z's level, and the model carries the change as beta_p_z and beta_n_z.
 
 ``make linearity`` then ran the schematic filter at full scale beside the model, and the transistors' second harmonic rose about 5 dB an octave above 200 kHz (-47.0 dB at 1 MHz at tt) while the model's stayed near -60 dB. The block bench found the n path's delay 0.78 ns longer with 7.5 uA in the path than with -7.5 uA, because the gate resistor's zero cancels a mirror pole that moves with the current, and each input's inductance 30% larger. A delay that moves with the current gives a second harmonic that grows with frequency. The bench now measures each path's delay and inductance at both currents, and the model carries their slopes (tau_p_slope, tau_n_slope, lin_p_slope, lin_n_slope). With these terms the model at tt is within 0.4 dB of the transistors up to 200 kHz and within 2 dB at 1 MHz (doc/linearity.rst).
 

@@ -30,7 +30,7 @@ follower       folded flipped voltage follower from z to w, its common gate boot
                device in an isolated p-well with its body on w (gain 1.001 to 1.004 over the range)
 ============== ================================================================================================
 
-The bias cell holds vcg, through a replica input stage and an error amplifier, where the replica's input sits at the vref pin, so every input of the ladder sits within 0.6 mV of vref and the pin carries only a gate's current.
+The bias cell holds vcg, through a replica input stage and an error amplifier, where the replica's input sits at the vref pin, so the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.4 mV of vref at the five corners (S) and the pin carries only a gate's current.
 
 Pins
 ----

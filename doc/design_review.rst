@@ -130,6 +130,10 @@ The proposal replaced each input sensor by a regulated cascode (a sink MS, a pas
      - minor
      - The pair table in model/corners.py was corrected, and the error amplifier's loads enlarged to 22u/8u.
      - ``make budget``: 160 nA per CDBA at z, 0.50 mV per input, 0.76 mV common; mc_offset, CI run.
+   * - Found after the build, by a swing run with probes on the sensors: M1 of the p sensors leaves saturation at full scale from about 300 kHz up at fast_hot (41 to 50 mV into triode from 1 to 2.4 MHz), because z sits only Vgs6 above w. Full-scale THD is -43.6 dB at 1 MHz there.
+     - serious
+     - None yet: a higher z takes the room from M5c at slow_hot, so the fix needs a z level that follows the process less (Design failures, Input sensor headroom at full scale). Listed in signoff/pending.
+     - no row yet; ``make linearity`` records the schematic filter's THD at 1 MHz.
    * - The noise stretch row missed at three of six corners (up to 324 uVrms).
      - minor
      - None: a stretch row.

@@ -69,8 +69,10 @@ Bench faults
 - The first stab and block benches held z with a servo of unlimited gain, and ngspice found a second solution with z at 6.7 kV, where M6 is a closed switch. The servo's output is now limited to 0.4 to 0.8 V, with a nodeset.
 - The first gate loads that stand in for the other four CDBAs on vcg had their sources on the vref pin and drew 10 uA from it. They now have their own sources.
 - The startup bench first reported the vref source's whole current, which includes the bus capacitor's charging current; it now reads an ammeter in series with the pin alone.
-- The startup bench's operating point at zero supply did not converge at slow_cold once the input stage grew ("timestep too small"). The deck now gives every node 1 TOhm to ground (.option rshunt=1e12), which carries under a picoampere.
+- The startup bench's operating point at zero supply did not converge at slow_cold once the input stage grew ("timestep too small"). The deck now gives every node 100 GOhm to ground (.option rshunt=1e11, lowered from 1e12 when the regulated-cascode stages were built), which carries at most 13 pA at 1.32 V, 13 uV across the bus's 1 MOhm.
 - The startup measurement's supply window ended at the enable's half-supply crossing, so a sample on the falling edge, where the currents already drop, could fail the flatness check at fast_cold. The window now stops 2% of its length short of the edge, and a test holds that case.
+- The model bench's THD run on the model ladder stopped with 'unknown subckt sg13g2_inv_1', because signoff puts the kit's inverter for the sampling clock only into the netlists of decks that name it. The model bench now includes the kit's standard-cell netlist from PDK_ROOT.
+- ngspice repeats a time point at some breakpoints of a sine source, and the THD measurement refuses a time axis that does not rise. The linearity sweep drops the repeated points before it measures.
 - Once the block bench printed the model's extra figures, signoff sim shortened its summary line to '... and 1 more', and ``make budget`` stopped at the first point on an unreadable figure. The grid scripts now read the whole set from the run's logs when the line is shortened, and check it against the names that the line shows.
 - The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.
 
@@ -84,7 +86,7 @@ The four named corners met the corner row, but the grid of process against passi
 - Attempt 3: the same with a faster OTA. The bus input's phase margin fell to 24 to 33 degrees. Dropped.
 - Attempt 4, kept: the OTA's reference taken from vcg, which the bias cell's replica loop holds at vref's level, and a smaller M1 with an RC on the OTA's output. The p path's delay is now 0.2 to 0.3 ns and the n path's mirror is cancelled by a gate resistor RG, so the delay term spreads 1.0075.
 
-The follower's gain, 0.943 to 0.962 over the grid, spread D by 1.020 on its own; the folded follower below brought that term to 1.011. With both, D spreads 1.020 over the grid (``make budget``, this revision).
+The follower's gain, 0.943 to 0.962 over the grid, spread D by 1.020 on its own; the folded follower below brought that term to 1.011. With both, D spreads 1.022 over the grid (``make budget`` on the revision that the README describes).
 
 Input resistance at fast_hot
 ----------------------------
@@ -158,6 +160,11 @@ Three gaps remain, and the model is optimistic in each.
 - With the clocked load at 200 kHz the model reads 0.4 to 3.5 dB better over the five corners (CI run of revision 60439d8), in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge.
 
 These gaps are listed in signoff/pending. The project's own row model_thd prints the model's figure at the THD row's point in the same table as the transistors' thd row.
+
+Input sensor headroom at full scale
+-----------------------------------
+
+A swing run at fast_hot with probes on both sensors' M1 and on M4, M4c, M5 and M5c in every CDBA (the swing deck's full-scale tone moved to 200 kHz, 1 MHz, 1.78 MHz and 2.4 MHz) found M1 of the p sensors 41 to 50 mV into triode from 1 to 2.4 MHz, with 5 mV of margin left at 200 kHz. M1's drain is z, which sits Vgs6 above w, and at ff and 85 C Vgs6 is smallest while z swings most near the corner. The regulation loop then loses gain at the crest, and the schematic filter's THD at full scale, nearly all second harmonic, is -43.6 dB at 1 MHz at fast_hot against -47.0 dB at tt (``make linearity``). The THD row is judged at 200 kHz, where it is met with -54.0 dB. Raising z by a smaller M6 would take the same room from the mirror's cascode M5c, whose drain is also z and which keeps only 52 mV at slow_hot, because Vgs6 rises at the slow, cold corners. A fix needs a z level that follows the process less. It is not made in this revision, and the case is listed in signoff/pending; no row judges the sensors' headroom yet.
 
 Output noise, stretch row
 -------------------------

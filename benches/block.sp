@@ -1,6 +1,6 @@
 * cdba parameters for the error budget and the model, z held at its level
 .include cells/cdba.spice
-.param vref=0.27
+.param vref=0.25
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

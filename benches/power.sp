@@ -2,7 +2,7 @@
 .include cells/cdba.spice
 .include cells/cumlad.spice
 .include benches/load.spice
-.param vref=0.27
+.param vref=0.25
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

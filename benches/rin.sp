@@ -1,6 +1,6 @@
 * cdba input impedance at p and n, in the place of cdba5
 .include cells/cdba.spice
-.param vref=0.27
+.param vref=0.25
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

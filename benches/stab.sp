@@ -1,6 +1,6 @@
 * loop gains by Tian's method: input sensor (bus at rest and at both signal peaks, inner input), follower, vcg replica loop
 .include benches/load.spice
-.param vref=0.27
+.param vref=0.25
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

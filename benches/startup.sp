@@ -1,7 +1,7 @@
 * bias cell, bus switch and cdba1 from a supply ramp of ramp_us, then an enable edge
 .include cells/cdba.spice
 .include benches/load.spice
-.param vref=0.27
+.param vref=0.25
 .param toff={ramp_us * 1u + 30u} ton={ramp_us * 1u + 50u}
 
 vdd vdd 0 pwl(0 0 {ramp_us * 1u} {vdd})

@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 20 2400 2 0 {name=l104 lab=vdd}
 T {vbt at a quarter of vbp's density, so the tails keep saturation at
 1.08 V} 40 2230 0 0 0.2 0.2 {}
 T {cascode line} 700 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=MPV l=2.5u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=MPV l=2.5u w=19u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2370 2 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1380 2400 0 0 {name=l106 lab=vcp}
 C {devices/lab_pin.sym} 1420 2430 2 0 {name=l107 lab=vcp}

@@ -15,12 +15,12 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=f}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=g}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vbp}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=off}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M6 l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M6 l=1u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=z}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=w}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=w}
-T {weak inversion for the least Vdsat; body on w in an isolated p-well, so alpha is near 1 and moves little over corners} 40 -60 0 0 0.2 0.2 {}
+T {sets z at w + Vgs6, which must clear M1 of the p sensor at fast_hot and M5c at slow_hot; 84 uA at tt in weak inversion, so gm6 stays high while Vgs6 rises; body on w in an isolated p-well, so alpha is near 1} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M7 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 2 0 {name=l5 lab=w}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=g}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 620 30 2 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=vp}
 C {devices/lab_pin.sym} 620 -30 2 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l12 lab=vdd}
-T {I_A into x, 14 times MP at a low current density, so its Vdsat leaves room above x} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I_A into x, 28 times MP at a low current density, so its Vdsat leaves room above x} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 2 0 {name=l13 lab=vp}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=vp}
 C {devices/lab_pin.sym} 920 -30 2 0 {name=l15 lab=vdd}

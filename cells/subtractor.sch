@@ -33,14 +33,14 @@ C {devices/lab_pin.sym} 1400 30 1 0 {name=l10 lab=g}
 T {9.7 kOhm: M4's gate behind RG puts a zero on the mirror's pole, with
 RG times gm4 held by the bias law; sized for a slight lead, -0.2 ns at
 tt} 1440 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M4c l=0.5u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M4c l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 2 0 {name=l11 lab=d4}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l12 lab=vcp}
 C {devices/lab_pin.sym} 2120 30 2 0 {name=l13 lab=m}
 C {devices/lab_pin.sym} 2120 0 2 0 {name=l14 lab=vdd}
-T {wide for a low Vdsat, which M4c needs at fast_hot; holds M4 at M5's
-Vsd} 2140 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5c l=0.5u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for a low Vdsat, which leaves z room under M5c at slow_hot;
+holds M4 at M5's Vsd} 2140 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5c l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 2 0 {name=l15 lab=d5}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l16 lab=vcp}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l17 lab=z}

@@ -16,7 +16,9 @@ COLUMNS = {
            ("atten_10mhz_db", "10 MHz dB", 50, None), ("offset_mv", "offset mV", None, None)],
     "rin": [("rin_p_ohm", "r_in p Ohm", None, 400), ("rin_n_ohm", "r_in n Ohm", None, 400)],
     "swing": [("m6_margin_mv", "M6 mV", 0, None), ("m7_margin_mv", "M7 mV", 0, None), ("m9_margin_mv", "M9 mV", 0, None),
-              ("mcg_margin_mv", "MCG mV", 0, None), ("ms_margin_mv", "MS mV", 0, None)],
+              ("mcg_margin_mv", "MCG mV", 0, None), ("ms_margin_mv", "MS mV", 0, None),
+              ("sensor_m1_margin_mv", "sensor M1 mV", 0, None), ("sensor_ms_margin_mv", "sensor MS mV", 0, None),
+              ("mirror_margin_mv", "mirror mV", 0, None)],
     "stab": [("sensor_pm_deg", "sensor deg", 45, None), ("follower_pm_deg", "follower deg", 45, None),
              ("replica_pm_deg", "replica deg", 45, None)],
     "thd": [("thd_db", "THD dB", None, -40), ("fundamental_mvpp", "out mVpp", None, None)],
@@ -92,8 +94,10 @@ def main(argv=None):
         "Each point is a process corner (ss, tt, ff) against a passive corner (rppd and cap_cmim both wcs, "
         "typical or bcs), at 1.08 or 1.32 V and -40 or 85 C. The point's name gives them in that order. "
         "A figure marked with an asterisk misses its row: the specification's for the corner, passband, "
-        "stopband, input resistance, THD and phase margins, the project's own for the follower's headroom "
-        "(M6, M7, M9, MCG and MS, Vds - Vdsat over a full-scale tone at 2.4 MHz). The offset and the output amplitude of "
+        "stopband, input resistance, THD and phase margins, the project's own for the headroom "
+        "(Vds - Vdsat of the follower's M6, M7, M9, MCG and MS over a full-scale tone at 2.4 MHz, and the least of "
+        "the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c over full-scale tones at 1 and "
+        "2.4 MHz). The offset and the output amplitude of "
         "the THD run are printed without a limit.",
         "",
         table(results, args.bench),

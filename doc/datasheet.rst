@@ -27,7 +27,7 @@ input sensor   regulated cascode: a sink MS carries the bias current, the common
                current to its drain, and a PMOS-input amplifier holds the input at vcg's level through M1's gate
 subtractor     cascoded PMOS mirror that takes the n sensor's current back out of z, so z integrates i_p - i_n
 follower       folded flipped voltage follower from z to w, its common gate bootstrapped from w and its input
-               device in an isolated p-well with its body on w (gain 1.001 to 1.004 over the range)
+               device in an isolated p-well with its body on w (gain 1.002 to 1.006 over the range)
 ============== ================================================================================================
 
 The bias cell holds vcg, through a replica input stage and an error amplifier, where the replica's input sits at the vref pin, so the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.4 mV of vref at the five corners (S) and the pin carries only a gate's current.
@@ -40,7 +40,7 @@ pin   direction level               function
 ===== ========= =================== =====================================================================
 vdd   supply    1.08 to 1.32 V      analog supply
 vss   ground    0 V                 ground and substrate
-vref  input     0.27 V              signal ground shared with the bus and the ADC; a gate's current only
+vref  input     0.25 V              signal ground shared with the bus and the ADC; a gate's current only
 en    input     CMOS at vdd         high enables the filter; low opens the bus switch and turns every
                                     current off
 iin   input     virtual ground at   bus current, 15 uApp full scale
@@ -58,7 +58,7 @@ condition                           range
 =================================== =========================================
 supply vdd                          1.08 to 1.32 V
 temperature                         -40 to 85 C
-vref                                0.27 V, from a source of 1 kOhm or less
+vref                                0.25 V, from a source of 1 kOhm or less
 bus source                          1 MOhm and 2 pF at iin (as benched)
 load                                kit MOS sampling switch and 2 pF, clocked at 4 MHz
 process and passives                sg13_lv typical, slow and fast; rppd and cap_cmim typical, wcs and bcs

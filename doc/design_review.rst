@@ -16,8 +16,8 @@ Review of the plan
      - Test and present result
    * - The follower's body effect makes alpha = v_w / v_z less than 1, and every integrator scales by it, so the specification's capacitors put the corner low.
      - serious
-     - M6 sits in an isolated p-well with its body on w, and the folded follower holds M6's Vds constant, so alpha is 1.001 to 1.004 over the grid. The capacitors are drawn from the block bench at tt (model/centre.py) and scaled once against the transistors' corner at tt.
-     - block bench over the grid (``make budget``): alpha 1.001 to 1.004; corner_typical at tt and the corner row at every named corner, CI run.
+     - M6 sits in an isolated p-well with its body on w, and the folded follower holds M6's Vds constant, so alpha is 1.002 to 1.006 over the grid. The capacitors are drawn from the block bench at tt (model/centre.py) and scaled once against the transistors' corner at tt.
+     - block bench over the grid (``make budget``): alpha 1.002 to 1.006; corner_typical at tt and the corner row at every named corner, CI run.
    * - A diode-connected vcg replica runs M1 at another Vds than the stages, so every input sits below vref and the output shifts.
      - serious
      - Each input stage's OTA takes its reference from vcg, which the bias cell's error amplifier sets so that a replica stage's input sits at the vref pin. The pin sees only a gate.
@@ -25,7 +25,7 @@ Review of the plan
    * - The offset budget left out the input stages' voltage offsets, the length mismatch and the copies' Vds imbalance, and used 3 sigma where all 30 samples must pass.
      - serious
      - No current is copied in the input stage any more. The offset comes from the sinks (100u/10u), the n path's mirror (24u/1.25u, under the plan's 2.5 um, because a longer mirror's delay spread D by 1.024), the OTAs' pairs and loads, and the error amplifier, whose loads were enlarged. The budget prints each term from the kit's coefficients.
-     - mc_offset over 30 samples at slow_cold, CI run; budget 14.0 mV for the systematic part plus 3.2 sigma (``make budget``).
+     - mc_offset over 30 samples at slow_cold, CI run; budget 14.1 mV for the systematic part plus 3.2 sigma (``make budget``).
    * - Under the bias law M2 enters triode at the hot corners, and an uncascoded copy then has a gain far from 1.
      - serious
      - The regulated cascode has no shunt and no copy: the input current passes through M1 to z or to the mirror.
@@ -33,7 +33,7 @@ Review of the plan
    * - Mirrors sized for matching put about 1.5 pF on y; the current transfer's delay is well above the budget's 0.6 degrees and does not track the filter's R C over corners.
      - serious
      - The delay was cancelled by an rppd in series with each z capacitor until the crossing grid showed that the cancellation does not track (case 12 below). The regulated cascode leaves 0.2 to 0.3 ns on the p path, and a gate resistor cancels the n path's mirror; the series rppd is gone.
-     - ``make budget``: delay's share of D 1.010; D spreads 1.022 over the grid against 1.024.
+     - ``make budget``: delay's share of D 1.010; D spreads 1.021 over the grid against 1.024.
    * - Each input is inductive, L_in about C_y / (gm1 gm2), which moves the corner and the passband.
      - serious
      - The rin and block benches print L_in at 2 MHz, and the budget and the model carry it. With the regulated cascode L_in is 3.8 to 11 uH.
@@ -49,11 +49,11 @@ Review of the plan
    * - w1 swings about +-158 mV at slow_cold, and M7 leaves saturation at its trough; I_B and I_F were sized at tt.
      - minor
      - Node scaling of the resistors from w1 to w4 keeps every w within about +-80 mV; M7 is 64u/0.13u.
-     - follower headroom rows at the named corners (CI run) and over the grid: M7 keeps 47 mV at least.
+     - follower headroom rows at the named corners (CI run) and over the grid: M7 keeps 23 mV at least.
    * - Centred at 1.98 MHz, slow_hot has about 1% of room.
      - minor
      - The capacitors are centred on the geometric middle of the crossing grid's spread, 1.976 MHz at tt.
-     - ``make crossings``: 1.602 to 2.498 MHz over the 36 points.
+     - ``make crossings``: 1.601 to 2.497 MHz over the 36 points.
    * - A function bench with a 100 us ramp and the switched load would break CI's time.
      - minor
      - The function bench uses the 1 us ramp; the startup bench, on the bias cell, the bus switch and one CDBA, covers 100 us.
@@ -75,19 +75,19 @@ The first cut met every row at its four named corners. The crossing grid (ss, tt
    * - 12. The corner spanned 1.525 to 2.593 MHz and D 0.870 to 0.991 (ratio 1.139 against 1.024). The current paths' delay (17.6 and 14.8 ns at tt) followed the MOS, the supply and the temperature, and the series rppd that cancelled it followed the passives.
      - serious
      - The regulated-cascode input stage, whose delay is under 0.5 ns, and the folded follower, whose gain no longer falls with heat (reviews below). Design failures, Corner over the crossing grid.
-     - ``make budget``: D 0.994 to 1.015, spread 1.022; ``make crossings``: 1.602 to 2.498 MHz, no miss.
+     - ``make budget``: D 0.993 to 1.014, spread 1.021; ``make crossings``: 1.601 to 2.497 MHz, no miss.
    * - 13. Passband deviation above 0.5 dB at 10 of 36 points, up to 1.51 dB.
      - serious
      - As case 12.
-     - ``make crossings``: 0.02 to 0.16 dB.
+     - ``make crossings``: 0.03 to 0.16 dB.
    * - 14. At 1.08 V and 85 C M6 left saturation at every process (-61 mV at fast_hot), M7 reached -20 mV.
      - serious
      - The folded follower: M6's drain is x, which its common gate holds at w + Vsg, and M9 comes from a local low-density mirror.
-     - follower headroom rows (M6, M7, M9, MCG, MS) at every named corner, CI run; ``make crossings``: least margins M6 192, M7 47, M9 79, MCG 81, MS 79 mV.
+     - follower headroom rows (M6, M7, M9, MCG, MS) at every named corner, CI run; ``make crossings``: least margins M6 177, M7 23, M9 82, MCG 30, MS 127 mV.
    * - 15. The THD bench drove a fixed 7.5 uA, so w did not carry 150 mVpp at every corner; THD was -34.1 dB at fast_hot.
      - serious
      - The THD bench sets its drive from the run's own transimpedance at 200 kHz and prints the fundamental it got.
-     - thd row at every named corner, CI run; ``make crossings``: 149.9 to 150.0 mVpp, THD -54.0 to -57.2 dB.
+     - thd row at every named corner, CI run; ``make crossings``: 149.9 to 150.0 mVpp, THD -55.6 to -60.9 dB.
    * - 16. An enable edge pulled the bus input about 250 mV below vref.
      - minor
      - Fixed at its cause, the input stages running before they regulate: the bus switch (Design failures, Bus input at power-up and enable).
@@ -95,7 +95,7 @@ The first cut met every row at its four named corners. The crossing grid (ss, tt
    * - 17. M1's Vds was Vgs2 - vref; at ff and 85 C M1 entered triode and the input resistance reached 658 Ohm.
      - serious
      - The regulated cascode has no such stack.
-     - rin rows on the schematic (CI run) and on the extracted cell (``make own-check``): at most 72 Ohm; ``make crossings``: 20 to 71 Ohm.
+     - rin rows on the schematic (CI run) and on the extracted cell (``make own-check``): at most 72 Ohm; ``make crossings``: 20 to 62 Ohm.
 
 Review of the regulated-cascode input stage
 -------------------------------------------
@@ -113,7 +113,7 @@ The proposal replaced each input sensor by a regulated cascode (a sink MS, a pas
    * - The corner over the grid still spread 2.504 / 1.594 = 1.571 against the 1.5625 window, mostly from the old follower's alpha (share 1.020).
      - serious
      - The folded follower (next review), then the capacitors re-centred.
-     - ``make crossings``: 1.602 to 2.498 MHz.
+     - ``make crossings``: 1.601 to 2.497 MHz.
    * - The proposal dropped the bus switch; the bus moved up to 303 mV at power-up, enable and disable edges, and 164 mV while disabled at fast_hot.
      - serious
      - The bus switch is kept, and its ready signal now also needs the replica loop in regulation.
@@ -125,15 +125,15 @@ The proposal replaced each input sensor by a regulated cascode (a sink MS, a pas
    * - The bus input's phase margin fell to 46.1 degrees with +7.5 uA into p1.
      - minor
      - The stab bench measures the bus loop at +-7.5 uA too, and RC was raised to 5.2 kOhm.
-     - sensor phase margin over the grid 48.0 to 58.7 degrees (``make crossings``).
+     - sensor phase margin over the grid 47.9 to 58.5 degrees (``make crossings``).
    * - The offset budget's parts were wrong (OTA loads 0.44 mV, not 0.2; the error amplifier's loads 1.60 mV of the common 1.74 mV).
      - minor
      - The pair table in model/corners.py was corrected, and the error amplifier's loads enlarged to 22u/8u.
      - ``make budget``: 160 nA per CDBA at z, 0.50 mV per input, 0.76 mV common; mc_offset, CI run.
-   * - Found after the build, by a swing run with probes on the sensors: M1 of the p sensors leaves saturation at full scale from about 300 kHz up at fast_hot (41 to 50 mV into triode from 1 to 2.4 MHz), because z sits only Vgs6 above w. Full-scale THD is -43.6 dB at 1 MHz there.
+   * - Found after the build, by a swing run with probes on the sensors: M1 of the p sensors leaves saturation at full scale at fast_hot (51 mV into triode at 200 kHz in cdba5), because z sits only Vgs6 above w. Full-scale THD with the switch held is -43.6 dB at 1 MHz there.
      - serious
-     - None yet: a higher z takes the room from M5c at slow_hot, so the fix needs a z level that follows the process less (Design failures, Input sensor headroom at full scale). Listed in signoff/pending.
-     - no row yet; ``make linearity`` records the schematic filter's THD at 1 MHz.
+     - vref lowered to 0.25 V, M4c and M5c widened with MPV re-cut, and M6's current doubled with M6 at 60u/1u, which lifts z by 50 mV at fast_hot and keeps gm6 (Design failures, Input sensor headroom at full scale, attempt 3).
+     - swing rows sensor_m1_headroom, sensor_ms_headroom and mirror_headroom at 1 and 2.4 MHz, CI run; ``make crossings``: M1 16.5 mV at least, the mirror -10.6 mV at ss, bcs, 1.08 V, 85 C (listed in signoff/pending).
    * - The noise stretch row missed at three of six corners (up to 324 uVrms).
      - minor
      - None: a stretch row.
@@ -167,7 +167,7 @@ The proposal replaced the flipped voltage follower by a folded one whose PMOS co
    * - 2. With the old input stage D spread 1.179, because the old follower's alpha had partly cancelled the delay's drift.
      - serious
      - As case 1.
-     - ``make budget``: 1.022.
+     - ``make budget``: 1.021.
    * - 3. The corner moved 4.7 to 7.4%, and the follower's gain rises 1 to 1.5% toward 2 MHz with a lead of 0.3 to 0.5 degrees.
      - serious
      - The block bench prints alpha at 2 MHz and its phase; the budget and the centring carry them as a pole and a zero; the capacitors were re-centred.
@@ -179,7 +179,7 @@ The proposal replaced the flipped voltage follower by a folded one whose PMOS co
    * - 5. THD at fast_hot -38.0 dB, from before cdba1's follower.
      - serious
      - The regulated-cascode input stage.
-     - thd row, CI run; ``make crossings``: -54.0 dB at worst.
+     - thd row, CI run; ``make crossings``: -55.6 dB at worst.
    * - 6. The startup bench stopped with 'timestep too small' at tt, wcs, 1.32 V, -40 C on the 100 us ramp; the follower's turn-on is regenerative while M6 is off.
      - minor
      - No small change removed the transition, which is not a latch; the deck limits the step to 5 ns.
@@ -191,7 +191,7 @@ The proposal replaced the flipped voltage follower by a folded one whose PMOS co
    * - 8. Headroom was thin (MCG 16.9, M9 30.7, M7 20.2 mV).
      - minor
      - M7 widened to 64u, the currents trimmed; a headroom row for each device.
-     - ``make crossings``: MCG 81, M9 79, M7 47 mV at least.
+     - ``make crossings``: MCG 30, M9 82, M7 23 mV at least.
    * - 9. The function row came within 0.01 dB of its maximum at fast_hot.
      - minor
      - Rechecked after re-centring.

@@ -153,18 +153,27 @@ With the large-signal terms of each current path and of the follower fitted to t
 
 ``make linearity`` then ran the schematic filter at full scale beside the model, and the transistors' second harmonic rose about 5 dB an octave above 200 kHz (-47.0 dB at 1 MHz at tt) while the model's stayed near -60 dB. The block bench found the n path's delay 0.78 ns longer with 7.5 uA in the path than with -7.5 uA, because the gate resistor's zero cancels a mirror pole that moves with the current, and each input's inductance 30% larger. A delay that moves with the current gives a second harmonic that grows with frequency. The bench now measures each path's delay and inductance at both currents, and the model carries their slopes (tau_p_slope, tau_n_slope, lin_p_slope, lin_n_slope). With these terms the model at tt is within 0.4 dB of the transistors up to 200 kHz and within 2 dB at 1 MHz (doc/linearity.rst).
 
-Three gaps remain, and the model is optimistic in each.
+These were the first two attempts on the model's linearity. Once M1 of the p sensors kept saturation (Input sensor headroom at full scale, attempt 3), ``make linearity`` on revision 3f80520 put the model within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, where it had read 3 dB better at 20 kHz before. Two gaps remain, and the model is optimistic in both.
 
-- At fast_hot the model reads 3 dB better than the transistors at 20 kHz and 7.5 dB better at 1 MHz (-51.1 against -43.6 dB). There M1 of the p sensors leaves saturation at full scale from about 300 kHz up (5 mV of margin at 200 kHz, 41 to 50 mV into triode from 1 to 2.4 MHz, in a swing run with probes on the sensors), which no DC sweep at z's level shows.
-- At 2 MHz the model reads 8 to 13 dB better than the transistors (-59.1 against -51.3 dB at tt).
-- With the clocked load at 200 kHz the model reads 0.4 to 3.5 dB better over the five corners (CI run of revision 60439d8), in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit (41 uA, with about 13 kOhm beyond it) from a DC sweep but not its dynamics at the edge.
+- At 2 MHz it reads 5.5 dB better at tt (-58.5 against -53.0 dB) and 8.3 dB better at fast_hot (-68.4 against -60.1 dB), and at 1 MHz 2.9 dB better at fast_hot. Single runs at fast_hot, 2 MHz and full scale with the switch held, reading the second harmonic at every w and z (the schematic with the capacitors of an earlier centring, 0.2% smaller, and the model from the model bench's deck), found the transistors' harmonic growing again in the last stages, where the model's falls away (-64.6 against -77.4 dBc at w4), and each follower adding to it between z and w (-46.2 dBc at z1, -44.9 dBc at w1), where the model's w follows z. A third attempt gave the model's output inductance a slope against the follower's load current, measured in the block bench with 15 uA pushed into w either way (1.52 to 2.04 uH at fast_hot). It moved no harmonic at any node by 0.1 dB and was taken out again. The follower's term at 2 MHz has not been found.
+- With the clocked load at 200 kHz the model reads better than the transistors at every corner (the model_thd and thd rows of the CI run), in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit from a DC sweep but not its dynamics at the edge.
 
 These gaps are listed in signoff/pending. The project's own row model_thd prints the model's figure at the THD row's point in the same table as the transistors' thd row.
 
 Input sensor headroom at full scale
 -----------------------------------
 
-A swing run at fast_hot with probes on both sensors' M1 and on M4, M4c, M5 and M5c in every CDBA (the swing deck's full-scale tone moved to 200 kHz, 1 MHz, 1.78 MHz and 2.4 MHz) found M1 of the p sensors 41 to 50 mV into triode from 1 to 2.4 MHz, with 5 mV of margin left at 200 kHz. M1's drain is z, which sits Vgs6 above w, and at ff and 85 C Vgs6 is smallest while z swings most near the corner. The regulation loop then loses gain at the crest, and the schematic filter's THD at full scale, nearly all second harmonic, is -43.6 dB at 1 MHz at fast_hot against -47.0 dB at tt (``make linearity``). The THD row is judged at 200 kHz, where it is met with -54.0 dB. Raising z by a smaller M6 would take the same room from the mirror's cascode M5c, whose drain is also z and which keeps only 52 mV at slow_hot, because Vgs6 rises at the slow, cold corners. A fix needs a z level that follows the process less. It is not made in this revision, and the case is listed in signoff/pending; no row judges the sensors' headroom yet.
+M1 of the p sensors has z for its drain, and z sits Vgs6 above w. At ff and 85 C Vgs6 was 169 mV and M1's Vdsat 137 mV, so with a full-scale tone M1 left saturation at the trough of z. A swing run at fast_hot with probes on both sensors' M1 and on M4, M4c, M5 and M5c in all five CDBAs found M1 of the p sensors 51 mV into triode at 200 kHz and 50 mV at 1 MHz, worst in cdba5, whose z carries the output's swing while its p input carries the largest current. (An earlier probe had reported 5 mV of margin at 200 kHz. That run was not kept, and its figure is not used here.) The regulation loop then loses gain at the crest. With the ADC's switch held closed the schematic filter's THD at full scale was -54.6 dB at 200 kHz and -43.6 dB at 1 MHz at fast_hot, against -57.9 and -45.3 dB at slow_hot, where M1 kept 27 mV. No row judged the sensors' or the mirror's headroom.
+
+The room for z is bounded below by vref + Vdsat1 and above by vdd - Vsd5 - Vdsat5c, where M5c, the mirror's cascode, also has z for its drain. At 1.08 V and 85 C this window was 405 to 647 mV, and a full-scale tone takes about 85 mV from each side. z ran from 440 mV at fast_hot to 515 mV at slow_hot, so raising it alone moved the fault to M5c, which kept 46 mV at slow_hot. Three changes were tried, each with single-bench runs on the schematic at fast_hot and slow_hot.
+
+1. vref lowered from 0.27 to 0.25 V, which widens the window from below; M4c and M5c widened from 60 to 120 um with MPV re-cut (15 to 19 um) to keep M4 and M5 at their Vsd, which widens it from above by 15 mV; and M6 cut from 80 to 26 um to raise Vgs6. M1 kept 16 mV and M5c 17 mV, and the THD at 1 MHz at fast_hot rose to -47.1 dB. But the narrower M6, in moderate inversion, lowered gm6: the follower's gain rose 2.4% toward 2 MHz at ss, bcs, 1.08 V, -40 C (1.7% before) and its output resistance went from 5.5 to 7.3 Ohm, so D spread 1.025 over the grid (``make budget``) and the corner over the grid ran from 1.604 to 2.513 MHz, which misses at ss, bcs, 1.08 V, -40 C.
+2. As 1, with M6 at 55u/3u, whose Vgs6 spreads 61 mV over process at 85 C where 26u/1u spreads 74 mV. The long M6 made the follower slower still (0.92 degrees of lead at 2 MHz against 0.54), and D spread 1.028.
+3. As 1, with M6's current doubled (MP, the diode of the follower's local mirror, halved to 10 um) and M6 at 60u/1u. Vgs6 rises by the current and a smaller share by the width, while gm6 stays high: the follower's output resistance fell to 2.1 Ohm and D spreads 1.021. The supply power rises from 1.22 to 1.49 mW at tt, under the 1.6 mW limit.
+
+Attempt 3 is built. The swing bench now runs its full-scale tone at 1 MHz as well as at 2.4 MHz and judges three more rows of the project's own: M1 of every sensor, the sensors' sinks MS (now at 0.25 V), and M4, M4c, M5 and M5c, each at least 0 mV. On single-bench runs M1 keeps 16.4 mV at fast_hot and the mirror 18.2 mV at slow_hot, M7 of the follower 23.6 mV and MCG 31.6 mV, and the THD row reads -58.3 dB at fast_hot (-54.0 dB before). With the switch held closed the full-scale THD at 1 MHz at fast_hot is -47.5 dB (``make linearity``), which is now set by the same second harmonic that grows with frequency at every corner (Model THD against the transistors).
+
+Over the crossing grid (``make crossings``) the mirror misses at one point: M5c is 10.6 mV into triode at ss, bcs passives, 1.08 V, 85 C, where the bias law's currents are about 23% above those at wcs. That takes 28 mV from the room under M5c and raises z by 15 mV, so the named corner slow_hot, with wcs passives, keeps 18 mV while this point does not. A fourth attempt lowered the sinks' current by 15% (MSD in the bias cell from 40 to 47 um) and re-cut MPV to 22 um, which lowers M5's Vdsat and gives z 16 mV more room under M5c. The mirror then kept 5.3 mV at that point, and the noise at fast_hot fell to 302.9 uVrms. But the mirror's pole moved against RG's zero, the passband deviation at tt rose to 0.12 dB and the corner over the grid spread 1.5665 times (1.601 to 2.508 MHz), wider than the 1.5625 that the corner row allows. RG at 130 um brought the grid to 1.601 to 2.500 MHz, with no room at either end and 0.22 dB of passband deviation, and the sensor loop's phase margin at slow_cold fell to 47.2 degrees. Attempt 4 is not built, and the grid point stays listed in signoff/pending with its best figure from the built design, -10.6 mV.
 
 Output noise, stretch row
 -------------------------

@@ -38,11 +38,11 @@ def cell(figures, error, name, low, high):
 
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff/*.toml"], cwd=ROOT,
                            capture_output=True, text=True)
     if head.returncode:
         return "unknown (not a git checkout)"
-    return head.stdout.strip() + (" with uncommitted changes to cells, benches or signoff" if dirty.stdout.strip() else "")
+    return head.stdout.strip() + (" with uncommitted changes to cells, benches or the signoff configurations" if dirty.stdout.strip() else "")
 
 
 def table(results, benches):

@@ -10,7 +10,7 @@ Cumlad is a current-mode fifth-order Butterworth low-pass filter with a 2 MHz co
                 z1 5.53 pF     z2 10.85 pF    z3 10.73 pF    z4 7.23 pF     z5 2.49 pF
 ```
 
-Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.001 to 1.004 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
+Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.002 to 1.006 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
 
 The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 10 mV of vref through power-up and each enable edge.
 
@@ -20,12 +20,12 @@ The bus switch joins iin to cdba1 only after the bias cell's replica input stage
 |---|---|---|
 | vdd | 1.08 to 1.32 V | supply |
 | vss | 0 V | ground and substrate |
-| vref | 0.27 V | signal ground shared with the bus and the ADC; draws only a gate's current |
+| vref | 0.25 V | signal ground shared with the bus and the ADC; draws only a gate's current |
 | en | CMOS at vdd | high enables the filter, low turns every current off; a static pin, driven by the microcontroller |
 | iin | vref, 15 uApp full scale | bus current |
 | out | vref +- 75 mV | drives the ADC's sampling switch and 2 pF |
 
-vref is 0.27 V. The input sensor's sink MS sits at Vds = vref and must stay saturated at the slow, hot corner with the largest input current, and the follower's stack (M7, MS of the follower and the 150 mVpp swing) must fit under w at 1.08 V. The follower headroom rows below are the margins that this choice leaves.
+vref is 0.25 V. The input sensor's sink MS sits at Vds = vref, and the follower's shunt M7 at Vds = w, so both must stay saturated at the trough of a full-scale swing at 1.08 V and 85 C. z sits Vgs6 above w, and M1 of the p sensor below it and M5c of the mirror above it both have z for their drain, so z's room at 1.08 V is vref + Vdsat1 to vdd - Vsd5 - Vdsat5c less the swing on each side. A lower vref widens that room from below. The headroom rows below are the margins that these choices leave.
 
 ## Results
 

@@ -42,9 +42,8 @@ xcz z 0 cap_cmim w=60.65u l=60.65u m=1
 xsense sd vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=4 m=1
 vsense sd 0 0.45
 
-* the operating point at zero supply does not converge at slow_cold without a path to ground at every node,
-* and it also needs more iterations and gmin and source steps than ngspice's defaults
-.option rshunt=1e11 itl1=1000 gminsteps=50 srcsteps=50
+* the operating point at zero supply does not converge at the cold corners without a path to ground at every node
+.option rshunt=1e10
 * the follower turns on regeneratively while M6 is still off (w, MCG, f and M7 close a positive loop until z
 * lifts M6), and the step can collapse there with 'timestep too small'; a 5 ns limit carries it through
 .tran 20n {ton + 30u} 0 5n

@@ -70,7 +70,7 @@ Bench faults
 - The first gate loads that stand in for the other four CDBAs on vcg had their sources on the vref pin and drew 10 uA from it. They now have their own sources.
 - The startup bench first reported the vref source's whole current, which includes the bus capacitor's charging current; it now reads an ammeter in series with the pin alone.
 - The startup bench's operating point at zero supply did not converge at slow_cold once the input stage grew ("timestep too small"). The deck now gives every node 100 GOhm to ground (.option rshunt=1e11, lowered from 1e12 when the regulated-cascode stages were built), which carries at most 13 pA at 1.32 V, 13 uV across the bus's 1 MOhm.
-- With the sensor headroom change (vref at 0.25 V, the follower's current doubled) the same operating point failed again at slow_cold in the CI run, after dynamic and true gmin stepping and source stepping had all failed, and both of that corner's startup runs gave no value. The deck now also allows 1000 iterations and 50 gmin and 50 source steps (.option itl1=1000 gminsteps=50 srcsteps=50), which converge there; a copy of the failing deck with uic instead converged as well, but it skips the operating point.
+- With the sensor headroom change (vref at 0.25 V, the follower's current doubled) the same operating point failed again at slow_cold in a CI run, after dynamic and true gmin stepping and source stepping had all failed, and both of that corner's startup runs gave no value. More iterations and 50 gmin and 50 source steps (.option itl1=1000 gminsteps=50 srcsteps=50) converged there, but the next CI run failed the same way at fast_cold. Operating points at zero supply at the five corners, run directly with ngspice, converged everywhere with rshunt at 1e10 or with gmin at 1e-10, and the deck now has rshunt=1e10 (10 GOhm to ground at every node, at most 132 pA at 1.32 V and 0.13 mV across the bus's 1 MOhm).
 - The startup measurement's supply window ended at the enable's half-supply crossing, so a sample on the falling edge, where the currents already drop, could fail the flatness check at fast_cold. The window now stops 2% of its length short of the edge, and a test holds that case.
 - The model bench's THD run on the model ladder stopped with 'unknown subckt sg13g2_inv_1', because signoff puts the kit's inverter for the sampling clock only into the netlists of decks that name it. The model bench now includes the kit's standard-cell netlist from PDK_ROOT.
 - ngspice repeats a time point at some breakpoints of a sine source, and the THD measurement refuses a time axis that does not rise. The linearity sweep drops the repeated points before it measures.

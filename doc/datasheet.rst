@@ -69,11 +69,13 @@ Electrical characteristics
 
 Each row gives the least, typical and greatest figure over the five named corners, and the range over the crossing grid. The five corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The crossing grid is 36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and at -40 and 85 C.
 
+The least, typical and greatest figures of this table (S, X and M) are still those of revision 60439d8, the circuit before the sensor headroom change (vref at 0.25 V, the follower's current doubled, M4c and M5c widened). They have not been rewritten for this circuit; the README's results table holds its schematic figures from the CI run of revision 7ad349e. The crossing-grid column (G) and the linearity and model paragraphs below are of this circuit.
+
 Sources are named as follows.
 
 - S: schematic, the full ``signoff run signoff/cumlad.toml`` that ``bash .ci/run`` made on a clean clone of revision 60439d8 (build/signoff/cumlad/spec/values.csv).
 - X: extracted layout, ``make own-check`` in the same run: the rows whose benches take the whole CDBA, with the project's own extraction of the drawn CDBA in all five instances (build/signoff/cumlad-extracted/spec/values.csv).
-- G: schematic over the crossing grid, ``make crossings`` on revision f3a29cf, whose circuit and the benches that the grid runs are those of 60439d8 (Crossings).
+- G: schematic over the crossing grid, ``make crossings`` on revision 3f80520, whose circuit and the benches that the grid runs are those of 7ad349e (Crossings).
 - M: the Verilog-A model, fed at each corner from the block bench on the same netlist as the row's source.
 
 .. list-table::
@@ -92,7 +94,7 @@ Sources are named as follows.
      - 1.613 (fast_hot)
      - 1.976
      - 2.445 (fast_cold)
-     - 1.602 to 2.498
+     - 1.601 to 2.497
      - S, G
    * - 
      - 
@@ -106,7 +108,7 @@ Sources are named as follows.
      - 0.031
      - 0.047
      - 0.093 (slow_hot)
-     - 0.023 to 0.163
+     - 0.032 to 0.159
      - S, G
    * - 
      - 
@@ -120,7 +122,7 @@ Sources are named as follows.
      - 61.8 (fast_cold)
      - 73.3
      - 90.9
-     - 60.5 to 91.1
+     - 60.7 to 83.4
      - S, G
    * - 
      - 
@@ -134,7 +136,7 @@ Sources are named as follows.
      - 36.4
      - 47.0
      - 71.2 (slow_hot)
-     - 35.0 to 71.2
+     - 33.2 to 62.2
      - S, G
    * - 
      - 
@@ -148,7 +150,7 @@ Sources are named as follows.
      - 20.1
      - 25.7
      - 41.0 (slow_hot)
-     - 20.1 to 41.0
+     - 20.0 to 38.4
      - S, G
    * - 
      - 
@@ -162,7 +164,7 @@ Sources are named as follows.
      - -56.3
      - -56.3
      - -54.0 (fast_hot)
-     - -57.2 to -54.0
+     - -60.9 to -55.6
      - S, G
    * - 
      - 
@@ -204,28 +206,28 @@ Sources are named as follows.
      - 48.2 (fast_cold)
      - 53.8
      - 58.3
-     - 48.0 to 58.7
+     - 47.9 to 58.5
      - S, G
    * - phase margin, follower with its loads (deg)
      - at least 45
      - 50.4 (fast_cold)
      - 53.3
      - 57.0
-     - 49.0 to 57.0
+     - 56.4 to 64.9
      - S, G
    * - phase margin, vcg replica loop (deg)
      - at least 45
      - 64.6 (fast_cold)
      - 65.0
      - 67.8
-     - 60.2 to 69.0
+     - 60.4 to 69.1
      - S, G
    * - follower headroom at 2.4 MHz, full scale, least of M6, M7, M9, MCG, MS (mV)
      - at least 0
      - 47.1 (M7, fast_hot)
      - 72.9 (M7)
      - 
-     - 47.1 (M7)
+     - 23.2 (M7)
      - S, G
    * - model's corner against the transistors' (%)
      - at most 3
@@ -256,7 +258,7 @@ Sources are named as follows.
      - 
      - M from X
 
-The figure marked as the worst of each row is named with its corner. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs. The rows on the follower's headroom, the bus excursion and the model's corner and THD are the project's own, and the others the specification's.
+The figure marked as the worst of each row is named with its corner. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs but one: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone (listed in signoff/pending). The headroom rows, the bus excursion and the model's corner and THD are the project's own, and the others the specification's.
 
 Mismatch
 --------
@@ -272,7 +274,7 @@ untrimmed offset of out from vref (mV)         +-20        -9.2            6.7  
                                                            -9.9            7.9             X
 ============================================== =========== =============== =============== ======
 
-The error budget (Error budget) puts the offset at 14.0 mV for its systematic part plus 3.2 sigma, and the spread of the corner factor over the crossing grid at 1.022 against the 1.024 that the passives leave.
+The error budget (Error budget) puts the offset at 14.1 mV for its systematic part plus 3.2 sigma, and the spread of the corner factor over the crossing grid at 1.021 against the 1.024 that the passives leave.
 
 Start-up and enable
 -------------------
@@ -326,26 +328,26 @@ rout, lout, rout_hf                output resistance, inductance, and the resist
 h2_out, clip_low_out, r_clip       the output's curvature against load current, the current that it can source, and the resistance beyond it
 ================================== =========================================================================================================
 
-The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.81% of the schematic filter's and within 0.86% of the extracted filter's, where the limit is 3%. At the THD row's point, with the clocked load, it reads 0.4 to 3.5 dB better than the transistors (-58.6 against -56.3 dB at tt). With the ADC's switch held closed and full scale at tt it is within 0.4 dB of the schematic filter up to 200 kHz and within 2 dB at 1 MHz, but it is 7.5 dB optimistic at 1 MHz at fast_hot and 8 to 13 dB optimistic at 2 MHz, where the transistors have terms that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
+The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.71% of the schematic filter's (S), where the limit is 3%; the extracted filter was not run on this circuit. At the THD row's point, with the clocked load, it is within 0.4 dB on the optimistic side and up to 1.7 dB pessimistic (-58.8 against -58.6 dB at tt). With the ADC's switch held closed and full scale it is within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, but it is 2.9 dB optimistic at 1 MHz at fast_hot and 5.5 to 8.3 dB optimistic at 2 MHz, where the transistors' followers add a second harmonic that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
 
 THD over amplitude and frequency (``make linearity``, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the schematic filter runs at full scale beside it at tt and fast_hot.
 
 Linearity
 ---------
 
-The THD row is judged at 200 kHz, full scale, with the clocked load, where the schematic filter gives -56.3 dB at tt and -54.0 dB at worst (fast_hot). In-band THD at full scale rises with frequency, nearly all second harmonic, because each path's delay and each input's inductance move with the signal current. With the ADC's switch held closed the schematic filter gives these figures at full scale.
+The THD row is judged at 200 kHz, full scale, with the clocked load, where the schematic filter gives -58.6 dB at tt and -55.6 dB at worst (slow_cold). In-band THD at full scale rises with frequency, nearly all second harmonic, because each path's delay and each input's inductance move with the signal current. With the ADC's switch held closed the schematic filter gives these figures at full scale.
 
 ========= ======== ======== ======== ========= ========
 corner    20 kHz   200 kHz  500 kHz  1 MHz     2 MHz
 ========= ======== ======== ======== ========= ========
-tt        -63.4    -59.6    -52.9    -47.0     -51.3
-fast_hot  -58.0    -54.6    -48.0    -43.6     -56.0
-slow_cold                            -42.5
-slow_hot                             -45.3
+tt        -64.9    -59.9    -52.8    -47.1     -53.0
+fast_hot  -63.0    -58.2    -50.9    -47.5     -60.1
+slow_cold                            -43.5
+slow_hot                             -45.2
 fast_cold                            -48.3
 ========= ======== ======== ======== ========= ========
 
-The rows for tt and fast_hot are from ``make linearity`` on revision 05c4cd9, and the 1 MHz figures at the other three corners from copies of the thd bench's deck at those corners, with the tone moved to 1 MHz and the switch held closed, run directly with ngspice on the same circuit. At fast_hot M1 of the p sensors leaves saturation at full scale from about 300 kHz up. Twice full scale is not run on the transistors; the model gives -42.9 dB at 1 MHz at tt, and it is optimistic there.
+The rows for tt and fast_hot are from ``make linearity`` on revision 3f80520, and the 1 MHz figures at the other three corners from copies of the swing bench's deck of the same revision at those corners, with the tone at 1 MHz, 15 uApp, and the switch held closed, run directly with ngspice. Twice full scale is not run on the transistors; the model gives -42.0 dB at 1 MHz at tt, and it is optimistic there.
 
 .. image:: datasheet_thd.png
 

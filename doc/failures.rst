@@ -154,10 +154,10 @@ With the large-signal terms of each current path and of the follower fitted to t
 
 ``make linearity`` then ran the schematic filter at full scale beside the model, and the transistors' second harmonic rose about 5 dB an octave above 200 kHz (-47.0 dB at 1 MHz at tt) while the model's stayed near -60 dB. The block bench found the n path's delay 0.78 ns longer with 7.5 uA in the path than with -7.5 uA, because the gate resistor's zero cancels a mirror pole that moves with the current, and each input's inductance 30% larger. A delay that moves with the current gives a second harmonic that grows with frequency. The bench now measures each path's delay and inductance at both currents, and the model carries their slopes (tau_p_slope, tau_n_slope, lin_p_slope, lin_n_slope). With these terms the model at tt is within 0.4 dB of the transistors up to 200 kHz and within 2 dB at 1 MHz (doc/linearity.rst).
 
-These were the first two attempts on the model's linearity. Once M1 of the p sensors kept saturation (Input sensor headroom at full scale, attempt 3), ``make linearity`` on revision 3f80520 put the model within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, where it had read 3 dB better at 20 kHz before. Two gaps remain, and the model is optimistic in both.
+These were the first two attempts on the model's linearity. Once M1 of the p sensors kept saturation (Input sensor headroom at full scale, attempt 3), ``make linearity`` on revision 3f80520 put the model within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, where it had read 3 dB better at 20 kHz before. One gap remains, where the model is optimistic, and the clocked load's is now small.
 
 - At 2 MHz it reads 5.5 dB better at tt (-58.5 against -53.0 dB) and 8.3 dB better at fast_hot (-68.4 against -60.1 dB), and at 1 MHz 2.9 dB better at fast_hot. Single runs at fast_hot, 2 MHz and full scale with the switch held, reading the second harmonic at every w and z (the schematic with the capacitors of an earlier centring, 0.2% smaller, and the model from the model bench's deck), found the transistors' harmonic growing again in the last stages, where the model's falls away (-64.6 against -77.4 dBc at w4), and each follower adding to it between z and w (-46.2 dBc at z1, -44.9 dBc at w1), where the model's w follows z. A third attempt gave the model's output inductance a slope against the follower's load current, measured in the block bench with 15 uA pushed into w either way (1.52 to 2.04 uH at fast_hot). It moved no harmonic at any node by 0.1 dB and was taken out again. The follower's term at 2 MHz has not been found.
-- With the clocked load at 200 kHz the model reads better than the transistors at every corner (the model_thd and thd rows of the CI run), in the third and fifth harmonics that the hold capacitor's charge raises at each clock edge through the follower's output stage. The model carries the follower's source current limit from a DC sweep but not its dynamics at the edge.
+- With the clocked load at 200 kHz the model is now within 0.4 dB on the optimistic side (fast_cold) and up to 1.7 dB pessimistic (slow_hot) over the five corners (CI run of revision 7ad349e), where it had read 0.4 to 3.5 dB better before, so this gap is closed within 1 dB of optimism.
 
 These gaps are listed in signoff/pending. The project's own row model_thd prints the model's figure at the THD row's point in the same table as the transistors' thd row.
 

@@ -29,42 +29,41 @@ vref is 0.25 V. The input sensor's sink MS sits at Vds = vref, and the follower'
 
 ## Results
 
-The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. The run is the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision 60439d8 (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught), which ended SIGNOFF PASS; its spec/table.md and spec/values.csv under build/signoff/cumlad hold every corner and sample.
+The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. They are from the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision 7ad349e (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught). That run ended SIGNOFF FAIL only because the startup bench's operating point at zero supply did not converge at fast_cold, so the start-up and bus excursion rows below come from single runs of the startup bench on revision 912100f, which changes only that bench's convergence option, at tt, slow_cold and fast_cold. The circuit and every other bench are the same in both revisions. The extracted figures of the earlier README were made on the previous circuit and are not repeated here; `make own-check` was not run on this circuit outside CI.
 
-The extracted figures come from `make own-check` in the same run. The configuration build/own/cumlad_extracted.toml, written by layout/extracted_config.py, runs the rows whose benches take the whole CDBA (ac, rin, model) with the project's own extraction of the drawn cell (build/extracted/cdba_own.spice, Magic with the isolbox restored) in all five instances. signoff prints those rows as "met on the schematic", because it takes that netlist as a schematic. The long transients (thd, function, swing, startup) run about twelve times slower on the extraction and were not run on it, and the stab bench opens loops inside the leaves, which the flat extraction does not have. The model rows take the model's parameters from the block bench on the same netlist as the filter that they are compared with.
+| row | limit | schematic, tt | schematic, worst (corner) | status |
+|---|---|---|---|---|
+| -3 dB corner (MHz) | 1.6 to 2.5 | 1.975 | 1.612 (fast_hot), 2.447 (fast_cold) | met |
+| corner at tt (MHz) | 1.94 to 2.06 | 1.975 | | met |
+| passband deviation to 0.8 fc (dB) | at most 0.5 | 0.039 | 0.059 (slow_hot) | met |
+| attenuation at 10 MHz (dB) | at least 50 | 72.0 | 62.0 (fast_cold) | met |
+| input resistance at p, 100 kHz (Ohm) | at most 400 | 43.9 | 62.2 (slow_hot) | met |
+| input resistance at n, 100 kHz (Ohm) | at most 400 | 25.2 | 38.4 (slow_hot) | met |
+| THD, 200 kHz, 150 mVpp, clocked load (dB) | at most -40 | -58.6 | -55.6 (slow_cold) | met |
+| THD, stretch (dB) | at most -46 | -58.6 | -55.6 (slow_cold) | met (stretch) |
+| corner over 30 mismatch samples (MHz) | 1.6 to 2.5 | | 1.646 (slow_cold) | met |
+| offset over 30 mismatch samples (mV) | +-20 | | -9.2 (slow_cold) | met |
+| power at 1.2 V, 27 C (mW) | at most 1.6 | 1.492 | | met |
+| output noise, 10 kHz to 2 MHz, from .noise (uVrms, stretch) | at most 300 | 271.7 | 322.0 (fast_hot) | missed (stretch) |
+| transimpedance from power-up (dB Ohm) | 78.5 to 81.5 | 79.98 | 78.96 (fast_cold), 80.92 (slow_hot) | met |
+| start-up (us), single runs | at most 10 | 3.87 | 5.38 (slow_cold, 100 us ramp) | met at the three corners run |
+| phase margin, input sensor (deg) | at least 45 | 53.7 | 48.1 (fast_cold) | met |
+| phase margin, follower (deg) | at least 45 | 60.3 | 57.3 (fast_cold) | met |
+| phase margin, vcg replica loop (deg) | at least 45 | 65.0 | 64.7 (fast_cold) | met |
+| model corner against transistors (%) | at most 3 | 0.19 | 0.71 (slow_hot) | met |
+| model's own corner (MHz) | 1.6 to 2.5 | 1.979 | 1.623 (fast_hot) | met |
+| model THD at the THD row's point (dB) | at most -40 | -58.8 | -54.5 (slow_cold) | met |
+| follower M6 headroom at 1.2 fc (mV) | at least 0 | 293.9 | 206.7 (fast_hot) | met |
+| follower M7 headroom at 1.2 fc (mV) | at least 0 | 48.9 | 23.8 (fast_hot) | met |
+| follower M9, MCG, MS headroom (mV) | at least 0 | 267.5, 56.8, 257.1 | 108.4 (slow_hot), 31.9 (slow_hot), 130.5 (fast_hot) | met |
+| sensor M1, sensor MS, mirror headroom at 1 and 2.4 MHz (mV) | at least 0 | 114.8, 82.8, 22.6 | 16.5 (fast_hot), 50.5 (fast_hot), 14.2 (slow_cold) | met |
+| bus excursion from vref, power-up and enable (mV), single runs | at most 50 | 6.5 | 7.8 (fast_cold) | met at the three corners run |
 
-| row | limit | schematic, tt | schematic, worst (corner) | extracted, worst (corner) | status |
-|---|---|---|---|---|---|
-| -3 dB corner (MHz) | 1.6 to 2.5 | 1.976 | 1.613 (fast_hot), 2.445 (fast_cold) | 1.608 (fast_hot), 2.446 (fast_cold) | met |
-| corner at tt (MHz) | 1.94 to 2.06 | 1.976 | | 1.973 | met |
-| passband deviation to 0.8 fc (dB) | at most 0.5 | 0.047 | 0.093 (slow_hot) | 0.145 (fast_cold) | met |
-| attenuation at 10 MHz (dB) | at least 50 | 73.3 | 61.8 (fast_cold) | 60.6 (fast_cold) | met |
-| input resistance at p, 100 kHz (Ohm) | at most 400 | 47.0 | 71.2 (slow_hot) | 71.3 (slow_hot) | met |
-| input resistance at n, 100 kHz (Ohm) | at most 400 | 25.7 | 41.0 (slow_hot) | 26.7 (slow_hot) | met |
-| THD, 200 kHz, 150 mVpp, clocked load (dB) | at most -40 | -56.3 | -54.0 (fast_hot) | not run | met |
-| THD, stretch (dB) | at most -46 | -56.3 | -54.0 (fast_hot) | not run | met (stretch) |
-| corner over 30 mismatch samples (MHz) | 1.6 to 2.5 | | 1.646 (slow_cold) | 1.640 (slow_cold) | met |
-| offset over 30 mismatch samples (mV) | +-20 | | -9.2 (slow_cold) | -9.9 (slow_cold) | met |
-| power at 1.2 V, 27 C (mW) | at most 1.6 | 1.224 | | not run | met |
-| output noise, 10 kHz to 2 MHz, from .noise (uVrms, stretch) | at most 300 | 270.9 | 320.8 (fast_hot) | not run | missed (stretch) |
-| transimpedance from power-up (dB Ohm) | 78.5 to 81.5 | 79.97 | 78.95 (fast_cold), 80.91 (slow_hot) | not run | met |
-| start-up (us) | at most 10 | 3.60 | 5.16 (slow_cold, 100 us ramp) | not run | met |
-| phase margin, input sensor (deg) | at least 45 | 53.8 | 48.2 (fast_cold) | not run | met |
-| phase margin, follower (deg) | at least 45 | 53.3 | 50.4 (fast_cold) | not run | met |
-| phase margin, vcg replica loop (deg) | at least 45 | 65.0 | 64.6 (fast_cold) | not run | met |
-| model corner against transistors (%) | at most 3 | 0.32 | 0.81 (slow_hot) | 0.86 (slow_hot) | met |
-| model's own corner (MHz) | 1.6 to 2.5 | 1.982 | 1.625 (fast_hot) | 1.620 (fast_hot) | met |
-| model THD at the THD row's point (dB) | at most -40 | -58.6 | -54.8 (slow_cold) | -54.7 (slow_cold) | met |
-| follower M6 headroom at 1.2 fc (mV) | at least 0 | 304.7 | 220.7 (fast_hot) | not run | met |
-| follower M7 headroom at 1.2 fc (mV) | at least 0 | 72.9 | 47.1 (fast_hot) | not run | met |
-| follower M9, MCG, MS headroom (mV) | at least 0 | 269.0, 104.9, 211.2 | 109.8 (slow_hot), 80.5 (slow_hot), 79.7 (fast_hot) | not run | met |
-| bus excursion from vref, power-up and enable (mV) | at most 50 | 6.9 | 8.6 (fast_hot, 100 us ramp) | not run | met |
+The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone through the filter and read Vds - Vdsat sample by sample in all five CDBAs: each follower device at 2.4 MHz, and the least of the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c at 1 and 2.4 MHz. With the clocked load at the THD row's point the model's THD is within 0.4 dB of the transistors' on the optimistic side (fast_cold) and up to 1.7 dB pessimistic (slow_hot); at 2 MHz it is optimistic (doc/failures.rst, Model THD against the transistors).
 
-The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone at 2.4 MHz through the filter and read Vds - Vdsat of each follower device, sample by sample, in all five CDBAs. The model's THD is 0.4 to 3.5 dB lower than the transistors' at the same corner, because it misses part of the third and fifth harmonics that the clocked load's charge raises (doc/failures.rst, Model THD against the transistors).
+Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision 3f80520, doc/crossings.rst, whose header notes an uncommitted change under signoff, which was the open-items list that no run reads), every row that the grid runs holds at every point but one: the corner runs from 1.601 to 2.497 MHz, the passband deviation is at most 0.159 dB, THD at most -55.6 dB and the phase margins at least 47.9 degrees. The mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone, and it is listed in signoff/pending. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.021 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity` on 3f80520), with the schematic filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency, nearly all second harmonic: with the ADC's switch held closed the schematic filter gives -47.1 dB at 1 MHz at tt, -47.5 dB at fast_hot and -43.5 dB at slow_cold.
 
-Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision f3a29cf, whose circuit and the benches that the grid runs are those of 60439d8, doc/crossings.rst), every row that the grid runs holds at every point: the corner runs from 1.602 to 2.498 MHz, the passband deviation is at most 0.163 dB, THD at most -54.0 dB and the phase margins at least 48.0 degrees. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.022 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity`), with the schematic filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency: the schematic filter gives -47.0 dB at 1 MHz at tt and -43.6 dB at fast_hot, where M1 of the p sensors leaves saturation.
-
-Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; the input sensors' headroom at full scale above about 300 kHz at fast_hot, which no row judges yet; and the model's THD, which is optimistic where the transistors have terms that it lacks.
+Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; the mirror's headroom at one point of the crossing grid, with four attempts; and the model's THD, which is optimistic at 2 MHz and with the clocked load, with three attempts.
 
 doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run and of `make linearity`).
 

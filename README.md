@@ -29,7 +29,7 @@ vref is 0.25 V. The input sensor's sink MS sits at Vds = vref, and the follower'
 
 ## Results
 
-The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. They are from the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision 7ad349e (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught). That run ended SIGNOFF FAIL only because the startup bench's operating point at zero supply did not converge at fast_cold, so the start-up and bus excursion rows below come from single runs of the startup bench on revision 912100f, which changes only that bench's convergence option, at tt, slow_cold and fast_cold. The circuit and every other bench are the same in both revisions. The extracted figures of the earlier README were made on the previous circuit and are not repeated here; `make own-check` was not run on this circuit outside CI.
+The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. They are from the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision 912100f (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught), which ended SIGNOFF PASS with 27 of 27 rows met. Every figure below but start-up and the bus excursion matches the earlier CI run of 7ad349e, the same circuit, to the digits shown. In the same run `make own-check` met all 11 of its rows on the project's own extraction of the drawn CDBA in all five instances: corner 1.611 to 2.453 MHz (1.978 at tt), passband at most 0.163 dB, input resistance at most 62.3 Ohm at p and 21.7 Ohm at n, mismatch corner at least 1.647 MHz, offset -10.0 to 5.5 mV, and the model within 0.82% of that filter.
 
 | row | limit | schematic, tt | schematic, worst (corner) | status |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The schematic figures come from transistor netlists with the kit's models, junct
 | power at 1.2 V, 27 C (mW) | at most 1.6 | 1.492 | | met |
 | output noise, 10 kHz to 2 MHz, from .noise (uVrms, stretch) | at most 300 | 271.7 | 322.0 (fast_hot) | missed (stretch) |
 | transimpedance from power-up (dB Ohm) | 78.5 to 81.5 | 79.98 | 78.96 (fast_cold), 80.92 (slow_hot) | met |
-| start-up (us), single runs | at most 10 | 3.87 | 5.38 (slow_cold, 100 us ramp) | met at the three corners run |
+| start-up (us) | at most 10 | 3.87 | 5.38 (slow_cold, 100 us ramp) | met |
 | phase margin, input sensor (deg) | at least 45 | 53.7 | 48.1 (fast_cold) | met |
 | phase margin, follower (deg) | at least 45 | 60.3 | 57.3 (fast_cold) | met |
 | phase margin, vcg replica loop (deg) | at least 45 | 65.0 | 64.7 (fast_cold) | met |
@@ -57,7 +57,7 @@ The schematic figures come from transistor netlists with the kit's models, junct
 | follower M7 headroom at 1.2 fc (mV) | at least 0 | 48.9 | 23.8 (fast_hot) | met |
 | follower M9, MCG, MS headroom (mV) | at least 0 | 267.5, 56.8, 257.1 | 108.4 (slow_hot), 31.9 (slow_hot), 130.5 (fast_hot) | met |
 | sensor M1, sensor MS, mirror headroom at 1 and 2.4 MHz (mV) | at least 0 | 114.8, 82.8, 22.6 | 16.5 (fast_hot), 50.5 (fast_hot), 14.2 (slow_cold) | met |
-| bus excursion from vref, power-up and enable (mV), single runs | at most 50 | 6.5 | 7.8 (fast_cold) | met at the three corners run |
+| bus excursion from vref, power-up and enable (mV) | at most 50 | 6.5 | 8.3 (fast_hot, 100 us ramp) | met |
 
 The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone through the filter and read Vds - Vdsat sample by sample in all five CDBAs: each follower device at 2.4 MHz, and the least of the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c at 1 and 2.4 MHz. With the clocked load at the THD row's point the model's THD is within 0.4 dB of the transistors' on the optimistic side (fast_cold) and up to 1.7 dB pessimistic (slow_hot); at 2 MHz it is optimistic (doc/failures.rst, Model THD against the transistors).
 

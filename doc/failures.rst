@@ -166,13 +166,13 @@ Input sensor headroom at full scale
 
 M1 of the p sensors has z for its drain, and z sits Vgs6 above w. At ff and 85 C Vgs6 was 169 mV and M1's Vdsat 137 mV, so with a full-scale tone M1 left saturation at the trough of z. A swing run at fast_hot with probes on both sensors' M1 and on M4, M4c, M5 and M5c in all five CDBAs found M1 of the p sensors 51 mV into triode at 200 kHz and 50 mV at 1 MHz, worst in cdba5, whose z carries the output's swing while its p input carries the largest current. (An earlier probe had reported 5 mV of margin at 200 kHz. That run was not kept, and its figure is not used here.) The regulation loop then loses gain at the crest. With the ADC's switch held closed the schematic filter's THD at full scale was -54.6 dB at 200 kHz and -43.6 dB at 1 MHz at fast_hot, against -57.9 and -45.3 dB at slow_hot, where M1 kept 27 mV. No row judged the sensors' or the mirror's headroom.
 
-The room for z is bounded below by vref + Vdsat1 and above by vdd - Vsd5 - Vdsat5c, where M5c, the mirror's cascode, also has z for its drain. At 1.08 V and 85 C this window was 405 to 647 mV, and a full-scale tone takes about 85 mV from each side. z ran from 440 mV at fast_hot to 515 mV at slow_hot, so raising it alone moved the fault to M5c, which kept 46 mV at slow_hot. Three changes were tried, each with single-bench runs on the schematic at fast_hot and slow_hot.
+The room for z is bounded below by vref + Vdsat1 and above by vdd - Vsd5 - Vdsat5c, where M5c, the mirror's cascode, also has z for its drain. At 1.08 V and 85 C this window was 405 to 647 mV, and a full-scale tone takes about 85 mV from each side. z ran from 440 mV at fast_hot to 515 mV at slow_hot, so raising it alone moved the fault to M5c, which kept 46 mV at slow_hot. Four changes were tried, each first with single-bench runs on the schematic at fast_hot and slow_hot. The first three follow, and the fourth is below.
 
 1. vref lowered from 0.27 to 0.25 V, which widens the window from below; M4c and M5c widened from 60 to 120 um with MPV re-cut (15 to 19 um) to keep M4 and M5 at their Vsd, which widens it from above by 15 mV; and M6 cut from 80 to 26 um to raise Vgs6. M1 kept 16 mV and M5c 17 mV, and the THD at 1 MHz at fast_hot rose to -47.1 dB. But the narrower M6, in moderate inversion, lowered gm6: the follower's gain rose 2.4% toward 2 MHz at ss, bcs, 1.08 V, -40 C (1.7% before) and its output resistance went from 5.5 to 7.3 Ohm, so D spread 1.025 over the grid (``make budget``) and the corner over the grid ran from 1.604 to 2.513 MHz, which misses at ss, bcs, 1.08 V, -40 C.
 2. As 1, with M6 at 55u/3u, whose Vgs6 spreads 61 mV over process at 85 C where 26u/1u spreads 74 mV. The long M6 made the follower slower still (0.92 degrees of lead at 2 MHz against 0.54), and D spread 1.028.
 3. As 1, with M6's current doubled (MP, the diode of the follower's local mirror, halved to 10 um) and M6 at 60u/1u. Vgs6 rises by the current and a smaller share by the width, while gm6 stays high: the follower's output resistance fell to 2.1 Ohm and D spreads 1.021. The supply power rises from 1.22 to 1.49 mW at tt, under the 1.6 mW limit.
 
-Attempt 3 is built. The swing bench now runs its full-scale tone at 1 MHz as well as at 2.4 MHz and judges three more rows of the project's own: M1 of every sensor, the sensors' sinks MS (now at 0.25 V), and M4, M4c, M5 and M5c, each at least 0 mV. On single-bench runs M1 keeps 16.4 mV at fast_hot and the mirror 18.2 mV at slow_hot, M7 of the follower 23.6 mV and MCG 31.6 mV, and the THD row reads -58.3 dB at fast_hot (-54.0 dB before). With the switch held closed the full-scale THD at 1 MHz at fast_hot is -47.5 dB (``make linearity``), which is now set by the same second harmonic that grows with frequency at every corner (Model THD against the transistors).
+Attempt 3 is built. The swing bench now runs its full-scale tone at 1 MHz as well as at 2.4 MHz and judges three more rows of the project's own: M1 of every sensor, the sensors' sinks MS (now at 0.25 V), and M4, M4c, M5 and M5c, each at least 0 mV. In the CI run of revision 912100f the least margins at the named corners are 16.5 mV for M1 (fast_hot), 50.5 mV for the sinks (fast_hot) and 14.2 mV for the mirror (slow_cold), with M7 of the follower at 23.8 mV and MCG at 31.9 mV, and the THD row reads -58.3 dB at fast_hot (-54.0 dB before) and -55.6 dB at worst (slow_cold). With the switch held closed the full-scale THD at 1 MHz at fast_hot is -47.5 dB (``make linearity``), which is now set by the same second harmonic that grows with frequency at every corner (Model THD against the transistors).
 
 Over the crossing grid (``make crossings``) the mirror misses at one point: M5c is 10.6 mV into triode at ss, bcs passives, 1.08 V, 85 C, where the bias law's currents are about 23% above those at wcs. That takes 28 mV from the room under M5c and raises z by 15 mV, so the named corner slow_hot, with wcs passives, keeps 18 mV while this point does not. A fourth attempt lowered the sinks' current by 15% (MSD in the bias cell from 40 to 47 um) and re-cut MPV to 22 um, which lowers M5's Vdsat and gives z 16 mV more room under M5c. The mirror then kept 5.3 mV at that point, and the noise at fast_hot fell to 302.9 uVrms. But the mirror's pole moved against RG's zero, the passband deviation at tt rose to 0.12 dB and the corner over the grid spread 1.5665 times (1.601 to 2.508 MHz), wider than the 1.5625 that the corner row allows. RG at 130 um brought the grid to 1.601 to 2.500 MHz, with no room at either end and 0.22 dB of passband deviation, and the sensor loop's phase margin at slow_cold fell to 47.2 degrees. Attempt 4 is not built, and the grid point stays listed in signoff/pending with its best figure from the built design, -10.6 mV.
 

@@ -189,8 +189,9 @@ C {devices/lab_pin.sym} 1380 2400 0 0 {name=l106 lab=vcp}
 C {devices/lab_pin.sym} 1420 2430 2 0 {name=l107 lab=vcp}
 C {devices/lab_pin.sym} 1420 2400 2 0 {name=l108 lab=vdd}
 T {Vsg of a long PMOS at moderate density, less M4c's Vsg, sets M4's Vsd;
-it follows Vdsat4 over the corners closely enough to keep M4, M4c and
-M5c saturated with a full-scale tone} 1440 2230 0 0 0.2 0.2 {}
+19 um, since M4c and M5c at 120 um have a lower Vsg that would lift M4's
+Vsd and take room from z; it follows Vdsat4 closely enough to keep M4,
+M4c and M5c saturated with a full-scale tone} 1440 2230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2400 0 0 {name=MNV l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2370 2 0 {name=l109 lab=vcp}
 C {devices/lab_pin.sym} 2080 2400 0 0 {name=l110 lab=vbn}

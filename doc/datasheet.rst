@@ -69,18 +69,16 @@ Electrical characteristics
 
 Each row gives the least, typical and greatest figure over the five named corners, and the range over the crossing grid. The five corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The crossing grid is 36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and at -40 and 85 C.
 
-The least, typical and greatest figures of this table (S, X and M) are still those of revision 60439d8, the circuit before the sensor headroom change (vref at 0.25 V, the follower's current doubled, M4c and M5c widened). They have not been rewritten for this circuit; the README's results table holds its schematic figures from the CI run of revision 7ad349e. The crossing-grid column (G) and the linearity and model paragraphs below are of this circuit.
-
 Sources are named as follows.
 
-- S: schematic, the full ``signoff run signoff/cumlad.toml`` that ``bash .ci/run`` made on a clean clone of revision 60439d8 (build/signoff/cumlad/spec/values.csv).
-- X: extracted layout, ``make own-check`` in the same run: the rows whose benches take the whole CDBA, with the project's own extraction of the drawn CDBA in all five instances (build/signoff/cumlad-extracted/spec/values.csv).
-- G: schematic over the crossing grid, ``make crossings`` on revision 3f80520, whose circuit and the benches that the grid runs are those of 7ad349e (Crossings).
+- S: schematic, a full ``signoff run signoff/cumlad.toml`` on revision 4fc7fcb, which ended SIGNOFF PASS with 27 of 27 rows and 3 of 3 planted faults (build/signoff/cumlad/spec/values.csv). Its figures agree with the README's, which are from the CI run of 912100f, the same circuit.
+- X: extracted layout, ``make own-check`` on the same revision: the rows whose benches take the whole CDBA, with the project's own extraction of the drawn CDBA in all five instances (build/signoff/cumlad-extracted/spec/values.csv).
+- G: schematic over the crossing grid, ``make crossings`` on revision 3f80520, whose circuit and the benches that the grid runs are those of 4fc7fcb (Crossings).
 - M: the Verilog-A model, fed at each corner from the block bench on the same netlist as the row's source.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 12 9 12 13 6
+   :widths: 34 14 14 10 14 14 8
 
    * - parameter
      - limit
@@ -91,174 +89,251 @@ Sources are named as follows.
      - source
    * - -3 dB corner (MHz)
      - 1.6 to 2.5
-     - 1.613 (fast_hot)
-     - 1.976
-     - 2.445 (fast_cold)
+     - 1.612 (fast_hot)
+     - 1.975
+     - 2.447 (fast_cold)
      - 1.601 to 2.497
      - S, G
-   * - 
-     - 
-     - 1.608 (fast_hot)
-     - 1.973
-     - 2.446 (fast_cold)
-     - 
+   * -
+     -
+     - 1.611 (fast_hot)
+     - 1.978
+     - 2.453 (fast_cold)
+     -
+     - X
+   * - -3 dB corner at tt (MHz)
+     - 1.94 to 2.06
+     -
+     - 1.975
+     -
+     -
+     - S
+   * -
+     -
+     -
+     - 1.978
+     -
+     -
      - X
    * - passband deviation from a Butterworth at the measured corner, to 0.8 of it (dB)
      - at most 0.5
-     - 0.031
-     - 0.047
-     - 0.093 (slow_hot)
+     - 0.039 (tt)
+     - 0.039
+     - 0.059 (slow_hot)
      - 0.032 to 0.159
      - S, G
-   * - 
-     - 
-     - 0.119
-     - 0.137
-     - 0.145 (fast_cold)
-     - 
+   * -
+     -
+     - 0.128 (slow_cold)
+     - 0.143
+     - 0.163 (fast_hot)
+     -
      - X
    * - attenuation at 10 MHz (dB)
      - at least 50
-     - 61.8 (fast_cold)
-     - 73.3
-     - 90.9
+     - 62.0 (fast_cold)
+     - 72.0
+     - 82.2 (fast_hot)
      - 60.7 to 83.4
      - S, G
-   * - 
-     - 
-     - 60.6 (fast_cold)
-     - 71.7
-     - 88.7
-     - 
+   * -
+     -
+     - 61.0 (fast_cold)
+     - 70.3
+     - 79.5 (fast_hot)
+     -
      - X
    * - input resistance at p, 100 kHz (Ohm)
      - at most 400
-     - 36.4
-     - 47.0
-     - 71.2 (slow_hot)
+     - 34.8 (fast_cold)
+     - 43.9
+     - 62.2 (slow_hot)
      - 33.2 to 62.2
      - S, G
-   * - 
-     - 
-     - 36.2
-     - 46.9
-     - 71.3 (slow_hot)
-     - 
+   * -
+     -
+     - 34.7 (fast_cold)
+     - 43.8
+     - 62.3 (slow_hot)
+     -
      - X
    * - input resistance at n, 100 kHz (Ohm)
      - at most 400
-     - 20.1
-     - 25.7
-     - 41.0 (slow_hot)
+     - 20.0 (fast_cold)
+     - 25.2
+     - 38.4 (slow_hot)
      - 20.0 to 38.4
      - S, G
-   * - 
-     - 
-     - 6.3
-     - 11.8
-     - 26.7 (slow_hot)
-     - 
+   * -
+     -
+     - 4.7 (fast_cold)
+     - 9.4
+     - 21.7 (slow_hot)
+     -
      - X
    * - THD, 200 kHz, 150 mVpp at out, clocked load (dB)
      - at most -40 (stretch -46)
-     - -56.3
-     - -56.3
-     - -54.0 (fast_hot)
+     - -58.6 (tt)
+     - -58.6
+     - -55.6 (slow_cold)
      - -60.9 to -55.6
      - S, G
-   * - 
-     - 
-     - -58.6
-     - -58.6
-     - -54.8 (slow_cold)
-     - 
+   * -
+     -
+     - -58.8 (tt)
+     - -58.8
+     - -54.5 (slow_cold)
+     -
      - M from S
-   * - 
-     - 
-     - -58.5
-     - -58.5
-     - -54.7 (slow_cold)
-     - 
+   * -
+     -
+     - -58.6 (tt)
+     - -58.6
+     - -54.3 (slow_cold)
+     -
      - M from X
    * - transimpedance at 100 kHz from power-up (dB Ohm)
      - 78.5 to 81.5
-     - 78.95 (fast_cold)
-     - 79.97
-     - 80.91 (slow_hot)
-     - 
+     - 78.96 (fast_cold)
+     - 79.98
+     - 80.92 (slow_hot)
+     -
      - S
    * - supply power at 1.2 V, 27 C (mW)
      - at most 1.6
-     - 
-     - 1.224
-     - 
-     - 
+     -
+     - 1.492
+     -
+     -
      - S
    * - output noise, 10 kHz to 2 MHz (uVrms)
      - stretch: at most 300
-     - 217
-     - 271
-     - 321 (fast_hot), missed
-     - 
+     - 217.4 (fast_cold)
+     - 271.7
+     - 322.0 (fast_hot), missed
+     -
      - S, .noise
    * - phase margin, input sensor with the bus (deg)
      - at least 45
-     - 48.2 (fast_cold)
-     - 53.8
-     - 58.3
+     - 48.1 (fast_cold)
+     - 53.7
+     - 58.1 (slow_hot)
      - 47.9 to 58.5
      - S, G
    * - phase margin, follower with its loads (deg)
      - at least 45
-     - 50.4 (fast_cold)
-     - 53.3
-     - 57.0
+     - 57.3 (fast_cold)
+     - 60.3
+     - 64.9 (slow_hot)
      - 56.4 to 64.9
      - S, G
    * - phase margin, vcg replica loop (deg)
      - at least 45
-     - 64.6 (fast_cold)
+     - 64.7 (fast_cold)
      - 65.0
-     - 67.8
+     - 67.8 (slow_cold)
      - 60.4 to 69.1
      - S, G
-   * - follower headroom at 2.4 MHz, full scale, least of M6, M7, M9, MCG, MS (mV)
+   * - follower M6 headroom, full scale at 2.4 MHz (mV)
      - at least 0
-     - 47.1 (M7, fast_hot)
-     - 72.9 (M7)
-     - 
-     - 23.2 (M7)
+     - 206.7 (fast_hot)
+     - 293.9
+     - 404.7 (slow_cold)
+     - 177.0 to 405.8
      - S, G
+   * - follower M7 headroom (mV)
+     - at least 0
+     - 23.8 (fast_hot)
+     - 48.9
+     - 78.9 (slow_cold)
+     - 23.2 to 81.5
+     - S, G
+   * - follower M9 headroom (mV)
+     - at least 0
+     - 108.4 (slow_hot)
+     - 267.5
+     - 425.3 (fast_cold)
+     - 81.9 to 454.1
+     - S, G
+   * - follower MCG headroom (mV)
+     - at least 0
+     - 31.9 (slow_hot)
+     - 56.8
+     - 70.1 (fast_cold)
+     - 30.4 to 74.1
+     - S, G
+   * - follower MS headroom (mV)
+     - at least 0
+     - 130.5 (fast_hot)
+     - 257.1
+     - 374.1 (slow_cold)
+     - 126.8 to 384.8
+     - S, G
+   * - sensor M1 headroom, full scale at 1 and 2.4 MHz (mV)
+     - at least 0
+     - 16.5 (fast_hot)
+     - 114.8
+     - 145.3 (slow_cold)
+     - 16.5 to 219.6
+     - S, G
+   * - sensor MS headroom (mV)
+     - at least 0
+     - 50.5 (fast_hot)
+     - 82.8
+     - 128.9 (slow_cold)
+     - 31.2 to 128.9
+     - S, G
+   * - mirror headroom, least of M4, M4c, M5 and M5c (mV)
+     - at least 0
+     - 14.2 (slow_cold)
+     - 22.6
+     - 24.3 (fast_cold)
+     - -10.6 to 42.7, missed
+     - S, G
+   * - start-up, supply at 90% or en's edge to bias settled (us)
+     - at most 10
+     - 1.47 (fast_cold, 1 us ramp)
+     - 1.79 (1 us ramp)
+     - 5.38 (slow_cold, 100 us ramp)
+     -
+     - S
+   * - bus excursion from vref, power-up, disable and enable (mV)
+     - at most 50
+     - 4.0 (fast_hot, 1 us ramp)
+     - 6.5
+     - 8.3 (fast_hot, 100 us ramp)
+     -
+     - S
    * - model's corner against the transistors' (%)
      - at most 3
-     - 0.04
-     - 0.32
-     - 0.81 (slow_hot)
-     - 
+     - 0.10 (fast_cold)
+     - 0.19
+     - 0.71 (slow_hot)
+     -
      - M against S
-   * - 
-     - 
-     - 0.16
-     - 0.24
-     - 0.86 (slow_hot)
-     - 
+   * -
+     -
+     - 0.14 (tt)
+     - 0.14
+     - 0.82 (slow_hot)
+     -
      - M against X
    * - model's own corner (MHz)
      - 1.6 to 2.5
-     - 1.625 (fast_hot)
-     - 1.982
-     - 2.446
-     - 
+     - 1.623 (fast_hot)
+     - 1.979
+     - 2.444 (fast_cold)
+     -
      - M from S
-   * - 
-     - 
-     - 1.620 (fast_hot)
-     - 1.977
-     - 2.442
-     - 
+   * -
+     -
+     - 1.623 (fast_hot)
+     - 1.981
+     - 2.447 (fast_cold)
+     -
      - M from X
 
-The figure marked as the worst of each row is named with its corner. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs but one: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone (listed in signoff/pending). The headroom rows, the bus excursion and the model's corner and THD are the project's own, and the others the specification's.
+The least and greatest figures are named with their corner. The headroom rows give Vds - Vdsat (Vsd - Vsdsat for the mirror's PMOS), the least over a full-scale tone in all five CDBAs: the follower's devices at 2.4 MHz, and the sensors and the mirror at 1 and 2.4 MHz. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs but one: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone (listed in signoff/pending). The headroom rows, the bus excursion and the model's own corner and THD are the project's own rows, and the others are the specification's. The offset of out from vref without mismatch is -0.36 to 1.50 mV over the five corners (S) and -0.97 to 2.30 mV over the grid.
 
 Mismatch
 --------
@@ -268,10 +343,10 @@ Thirty fixed-seed mismatch samples at slow_cold (ss, 1.08 V, -40 C, wcs passives
 ============================================== =========== =============== =============== ======
 row                                            limit       least           greatest        source
 ============================================== =========== =============== =============== ======
--3 dB corner in every sample (MHz)             1.6 to 2.5  1.646           1.668           S
-                                                           1.640           1.663           X
+-3 dB corner in every sample (MHz)             1.6 to 2.5  1.646           1.667           S
+                                                           1.647           1.670           X
 untrimmed offset of out from vref (mV)         +-20        -9.2            6.7             S
-                                                           -9.9            7.9             X
+                                                           -10.0           5.5             X
 ============================================== =========== =============== =============== ======
 
 The error budget (Error budget) puts the offset at 14.1 mV for its systematic part plus 3.2 sigma, and the spread of the corner factor over the crossing grid at 1.021 against the 1.024 that the passives leave.
@@ -285,26 +360,26 @@ The bias cell's start-up circuit kicks the beta multiplier out of its zero state
 corner     supply ramp   supply to bias   enable to bias   start-up row   bus excursion
            (us)          settled (us)     settled (us)     (us)           (mV)
 ========== ============= ================ ================ ============== ================
-tt         1             1.77             1.90             1.90           6.9
-tt         100           3.60             1.90             3.60           6.9
-slow_cold  1             2.07             2.18             2.18           6.1
-slow_cold  100           5.16             2.18             5.16           6.1
-slow_hot   1             2.21             2.31             2.31           5.1
-slow_hot   100           4.10             2.31             4.10           5.1
-fast_cold  1             1.40             1.57             1.57           8.1
-fast_cold  100           3.26             1.57             3.26           8.1
-fast_hot   1             2.08             2.13             2.13           4.5
-fast_hot   100           2.68             2.13             2.68           8.6
+tt         1             1.66             1.79             1.79           6.5
+tt         100           3.87             1.79             3.87           6.5
+slow_cold  1             1.96             2.06             2.06           6.0
+slow_cold  100           5.38             2.06             5.38           6.0
+slow_hot   1             2.08             2.19             2.19           4.6
+slow_hot   100           4.33             2.19             4.33           4.6
+fast_cold  1             1.31             1.47             1.47           7.8
+fast_cold  100           3.57             1.47             3.57           7.8
+fast_hot   1             1.95             2.00             2.00           4.0
+fast_hot   100           2.97             2.00             2.97           8.3
 ========== ============= ================ ================ ============== ================
 
-Each time runs from the supply's 90% point or from en's rising edge to the moment that every bias current stays within 5% of its final value. The start-up row's limit is 10 us, and the bus excursion's (the largest distance of iin from vref through power-up, disable and enable, a row of the project's own) is 50 mV. The figures are from the startup bench of the CI run (S).
+Each time runs from the supply's 90% point or from en's rising edge to the moment that every bias current stays within 5% of its final value. The start-up row's limit is 10 us, and the bus excursion's (the largest distance of iin from vref through power-up, disable and enable, a row of the project's own) is 50 mV. The figures are from the startup bench of run S. The bench's bus carries no current, so the excursion is the filter's own disturbance of the bus.
 
 .. image:: datasheet_startup.png
 
 Bus and ADC interface
 ---------------------
 
-iin is a virtual ground at vref. The bus may present up to 1 MOhm in parallel with 2 pF, and the input sensor's loop holds its phase margin with that source (at least 48.2 degrees over the five corners). While en is low the bus switch is open and iin floats with the bus. out sits at vref plus the filter's offset and drives the ADC's sampling switch directly. The hold capacitor's charge at each 4 MHz clock edge is carried by the follower, whose loop keeps at least 50.4 degrees of phase margin with that load, and the THD row is measured with the switch clocked.
+iin is a virtual ground at vref. The bus may present up to 1 MOhm in parallel with 2 pF, and the input sensor's loop holds its phase margin with that source (at least 48.1 degrees over the five corners). While en is low the bus switch is open and iin floats with the bus. out sits at vref plus the filter's offset and drives the ADC's sampling switch directly. The hold capacitor's charge at each 4 MHz clock edge is carried by the follower, whose loop keeps at least 57.3 degrees of phase margin with that load, and the THD row is measured with the switch clocked.
 
 Model
 -----
@@ -332,6 +407,11 @@ The model stands in for each CDBA in the same ladder, passives and loads, with a
 
 THD over amplitude and frequency (``make linearity``, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the schematic filter runs at full scale beside it at tt and fast_hot.
 
+
+The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.71% of the schematic filter's (S) and within 0.82% of the extracted filter's (X), where the limit is 3%. At the THD row's point, with the clocked load, it is within 0.4 dB on the optimistic side and up to 1.7 dB pessimistic (-58.8 against -58.6 dB at tt). With the ADC's switch held closed and full scale it is within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, but it is 2.9 dB optimistic at 1 MHz at fast_hot and 5.5 to 8.3 dB optimistic at 2 MHz, where the transistors' followers add a second harmonic that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
+
+THD over amplitude and frequency (``make linearity`` on revision 4fc7fcb, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the schematic filter runs at full scale beside it at tt and fast_hot.
+
 Linearity
 ---------
 
@@ -347,7 +427,7 @@ slow_hot                             -45.2
 fast_cold                            -48.3
 ========= ======== ======== ======== ========= ========
 
-The rows for tt and fast_hot are from ``make linearity`` on revision 3f80520, and the 1 MHz figures at the other three corners from copies of the swing bench's deck of the same revision at those corners, with the tone at 1 MHz, 15 uApp, and the switch held closed, run directly with ngspice. Twice full scale is not run on the transistors; the model gives -42.0 dB at 1 MHz at tt, and it is optimistic there.
+The rows for tt and fast_hot are from ``make linearity`` on revision 4fc7fcb, which gave the same figures as on 3f80520. The 1 MHz figures at the other three corners are from copies of the swing bench's deck of revision 3f80520 at those corners, with the tone at 1 MHz, 15 uApp, and the switch held closed, run directly with ngspice. Twice full scale is not run on the transistors. The model gives -42.0 dB at 1 MHz at tt there, and it is optimistic at that frequency.
 
 .. image:: datasheet_thd.png
 
@@ -360,13 +440,15 @@ Plots
 
 .. image:: cdba_layout.png
 
-The plots are written by ``make datasheet`` from the tables of the runs named above, and the layout by ``make picture``.
+The response, noise, start-up and THD plots are written by ``make datasheet`` from the tables of run S and of ``make linearity``, and the layout by ``make picture``.
 
 Not verified
 ------------
 
 - No silicon has been measured. Every figure is a simulation with the kit's models.
-- Noise is an estimate from .noise on the enabled filter with the sampling switch held. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise folded by the clocked load is not included.
-- The long transients (THD, function, start-up, follower headroom), the stability runs and power ran on the schematic only. The stability bench opens loops inside the leaf cells, which the flat extraction does not have, and the transients run about twelve times slower on the extraction.
+- Noise is an estimate from .noise on the enabled filter with the sampling switch held, over the stretch row's band of 10 kHz to 2 MHz. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise that the clocked load folds into the band from above 2 MHz is not included.
+- The long transients (THD, function, start-up, headroom), the stability runs and power ran on the schematic only. The stability bench opens loops inside the leaf cells, whose nets the own extraction of the drawn CDBA names by position, and that extraction writes each finger as its own device, which slows a transient many times.
 - signoff's own LVS, extraction and extracted simulation of the drawn CDBA stop at the isolated p-well of M6. Magic and netgen stand in (``make own-lvs``, ``make own-extract``), and the rows above marked X ran on that extraction.
-- Open items are listed in signoff/pending, which CI prints. They are signoff's LVS, extraction and extracted simulation of the drawn CDBA (the isolated p-well), the noise stretch row (320.8 uVrms at fast_hot against 300, with three attempts in Design failures), the headroom of the input sensors' M1, which a swing run with probes on the sensors found 41 to 50 mV into triode at fast_hot with a full-scale tone from 1 to 2.4 MHz and which no row judges yet, and the model's THD where it is optimistic.
+- The bias cell and the bus switch are not drawn. They run as schematics in every figure, the bias cell with estimated wire loads.
+- Overload beyond full scale, supply ripple, the supply current with en low and the enable edge with a current on the bus have no rows yet.
+- Open items are listed in signoff/pending, which CI prints. They are signoff's LVS, extraction and extracted simulation of the drawn CDBA (the isolated p-well), the noise stretch row (322.0 uVrms at fast_hot against 300, with three attempts in Design failures), the mirror's headroom at one point of the crossing grid (-10.6 mV, with four attempts), and the model's THD where it is optimistic.

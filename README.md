@@ -65,7 +65,7 @@ Over the crossing grid of the specification's range (36 points: ss, tt, ff again
 
 Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; the mirror's headroom at one point of the crossing grid, with four attempts; and the model's THD, which is optimistic at 2 MHz and with the clocked load, with three attempts.
 
-doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run and of `make linearity`).
+doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run on revision 4fc7fcb, whose figures are those above, and of `make linearity` on the same revision).
 
 ![Response at tt](doc/response_tt.png)
 
@@ -84,7 +84,7 @@ The project needs ngspice 45, xschem, OpenVAF, KLayout, Magic, netgen, GNU make,
     make linearity   # THD of the model over amplitude and frequency, into doc/linearity.rst
     make datasheet   # the datasheet's plots, from the last full signoff run and make linearity
 
-`bash .ci/run` installs the packages and runs `make test`, as CI does.
+`bash .ci/run` installs from Debian whichever of ngspice, xschem, KLayout, netgen, make, patch and git the machine lacks, and the Python packages, then runs `make test`, as CI does. Magic, OpenVAF, signoff and the PDK have no Debian package and must already be on the machine.
 
 ## Layout of the repository
 

@@ -76,6 +76,8 @@ Sources are named as follows.
 - G: schematic over the crossing grid, ``make crossings`` on revision 3f80520, whose circuit and the benches that the grid runs are those of 4fc7fcb (Crossings).
 - M: the Verilog-A model, fed at each corner from the block bench on the same netlist as the row's source.
 
+The CI run that ``bash .ci/run`` made on a clean clone of revision 00a7887 (green in 14 minutes) gave the figures of runs S and X to the digits shown, except the least sensor M1 headroom, 16.4 mV at fast_hot against 16.5.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 14 14 10 14 14 8

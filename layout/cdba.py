@@ -305,4 +305,11 @@ for net in PORTS:
     rect("Metal3.pin", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
     top.shapes(LAYERS["Metal3.text"]).insert(pya.Text(net, nm(x), nm((low + high) / 2)))
 
+# inner nets labelled on their spines with the schematic's flat names (xsensp.t is xsensp_t), so that the
+# extraction carries them
+for net in nets:
+    if net not in PORTS:
+        x, (low, high) = spine[net], reach[net]
+        top.shapes(LAYERS["Metal3.text"]).insert(pya.Text(net.replace(".", "_"), nm(x), nm((low + high) / 2)))
+
 layout.write(output)

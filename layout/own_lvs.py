@@ -4,6 +4,7 @@ import re
 import shlex
 import subprocess
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +14,8 @@ import rules
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech"
 CELL = "cdba"
 DUMMY_WARNING = "device missing 1 terminal"
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
+PASSIVES = ("cap_cmim", "rppd", "rhigh", "rsil")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 MAGIC_SCRIPT = """crashbackups stop
@@ -81,8 +84,8 @@ def split(line):
     return fields[0], nodes[:-1], nodes[-1], params
 
 
-def isolboxes(netlist, top=CELL):
-    """Each isolbox of the schematic: (its line with top-level nets, its p-well's devices as (name, w, l))."""
+def flat(netlist, top=CELL):
+    """The schematic's devices as (name, nets, model, params), named flat as signoff does (xfol/XM6 is xfol_XM6)."""
     found = []
 
     def walk(name, nets, prefix):
@@ -91,14 +94,10 @@ def isolboxes(netlist, top=CELL):
         for line in body:
             instance, nodes, model, params = split(line)
             local = [mapping.get(node, prefix + node) for node in nodes]
-            if model == "isolbox":
-                pwell = nodes[0]
-                devices = [(prefix + other, value(p["w"]), value(p["l"])) for other, terminals, kind, p in map(split, body)
-                           if kind.endswith("nmos") and terminals[3] == pwell]
-                text = " ".join([instance, *local, model, *(f"{key}={item}" for key, item in params.items())])
-                found.append((text, devices))
-            elif model in netlist:
+            if model in netlist:
                 walk(model, local, prefix + instance + "_")
+            else:
+                found.append((prefix + instance, local, model, params))
 
     if top not in netlist:
         raise Failure(f"the schematic has no subcircuit {top}")
@@ -106,9 +105,20 @@ def isolboxes(netlist, top=CELL):
     return found
 
 
+def isolboxes(devices):
+    """Each isolbox of the schematic: (its line with flat names, its p-well's devices as (name, w, l))."""
+    found = []
+    for name, nets, model, params in devices:
+        if model == "isolbox":
+            held = [(other, value(p["w"]), value(p["l"])) for other, terminals, kind, p in devices
+                    if kind.endswith("nmos") and terminals[3] == nets[0]]
+            found.append((" ".join([name, *nets, model, *(f"{key}={item}" for key, item in params.items())]), held))
+    return found
+
+
 def check_isolbox(gds, schematic):
     """Exactly one isolated p-well in the GDS, holding the gates of the schematic's devices on it and nothing else."""
-    boxes = isolboxes(subcircuits(cards(schematic)))
+    boxes = isolboxes(flat(subcircuits(cards(schematic))))
     if len(boxes) != 1:
         raise Failure(f"the schematic has {len(boxes)} isolboxes, not one")
     (line, devices), = boxes
@@ -172,18 +182,27 @@ def magic(work):
     return [line.split(" ", 1)[1].strip().rstrip(";") for line in text.splitlines() if line.startswith("FEEDBACK ")]
 
 
-def drop_dummies(path, warnings):
-    """Magic's LVS netlist without the shorted dummies; Magic must have warned of exactly those."""
-    kept, dropped = [], 0
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("X") and fields[5:6] and fields[5].endswith("mos") and len(set(fields[1:4])) == 1:
-            dropped += 1
-        else:
-            kept.append(line)
+def dummy(model, nodes):
+    return bool(MOS.fullmatch(model)) and len(set(nodes[:3])) == 1
+
+
+def check_dummies(warnings, dropped):
+    """Magic must have warned of exactly the shorted dummies and of nothing else."""
     others = [warning for warning in warnings if warning != DUMMY_WARNING]
     if others or len(warnings) != dropped:
         raise Failure(f"Magic warned {len(warnings)} times for {dropped} shorted dummies: {'; '.join(sorted(set(others))) or DUMMY_WARNING}")
+
+
+def drop_dummies(path, warnings):
+    """Magic's LVS netlist without the shorted dummies."""
+    kept, dropped = [], 0
+    for line in Path(path).read_text().splitlines():
+        fields = split(line) if line.startswith("X") else None
+        if fields and dummy(fields[2], fields[1]):
+            dropped += 1
+        else:
+            kept.append(line)
+    check_dummies(warnings, dropped)
     Path(path).write_text("\n".join(kept) + "\n")
     return dropped
 
@@ -227,25 +246,101 @@ def resistor_bodies(work):
     return bodies
 
 
-def wired(work, schematic, isolbox):
-    """Magic's netlist with wiring capacitance, the schematic's port order and the isolbox line."""
+def same_device(device, model, nodes):
+    _, nets, kind, _ = device
+    if kind != model:
+        return False
+    if MOS.fullmatch(model):
+        return nets[1] == nodes[1] and nets[3] == nodes[3] and {nets[0], nets[2]} == {nodes[0], nodes[2]}
+    if model == "cap_cmim":
+        return nets == nodes
+    return {*nets[:2]} == {*nodes[:2]} and nets[2:] == nodes[2:]
+
+
+def sized(name, drawn, wanted, key):
+    """A drawn size within 1% of the schematic's, or a failure that names both."""
+    if key not in drawn:
+        raise Failure(f"Magic gives {name} no {key}")
+    if abs(drawn[key] - wanted) > 0.01 * wanted:
+        raise Failure(f"{name} is drawn with {key} = {drawn[key] * 1e6:.4g} um, and the schematic has {wanted * 1e6:.4g} um")
+
+
+def merged(lines, devices, warnings):
+    """Magic's devices as the schematic's, each under its flat name: fingers joined, shorted dummies dropped."""
+    wanted = [device for device in devices if device[2] != "isolbox"]
+    nets = {net for _, terminals, _, _ in wanted for net in terminals}
+    parts, dropped = defaultdict(list), 0
+    for line in lines:
+        if not line.startswith("X"):
+            continue
+        name, nodes, model, params = split(line)
+        if dummy(model, nodes):
+            dropped += 1
+            continue
+        if not MOS.fullmatch(model) and model not in PASSIVES:
+            raise Failure(f"Magic's {name} is a {model}, which the extraction does not take")
+        if unnamed := [node for node in nodes if node not in nets]:
+            raise Failure(f"Magic's {name} ({model}) is on {', '.join(unnamed)}, which no label names as a net of the schematic")
+        same = [device for device in wanted if same_device(device, model, nodes)]
+        if len(same) != 1:
+            found = "no device" if not same else "any of " + ", ".join(device[0] for device in same)
+            raise Failure(f"Magic's {name} ({model} {' '.join(nodes)}) is {found} of the schematic")
+        parts[same[0][0]].append((nodes, {key: value(item) for key, item in params.items()}))
+    check_dummies(warnings, dropped)
+
+    out = []
+    for name, terminals, model, params in wanted:
+        found = parts.get(name)
+        if not found:
+            raise Failure(f"{name} of the schematic ({model} {' '.join(terminals)}) is not in the layout")
+        if value(params.get("m", "1")) != 1:
+            raise Failure(f"{name} has m = {params['m']}, which the extraction does not merge")
+        if not MOS.fullmatch(model):
+            if len(found) > 1:
+                raise Failure(f"{name} is drawn as {len(found)} devices")
+            (nodes, drawn), = found
+            for key in ("w", "l"):
+                sized(name, drawn, value(params[key]), key)
+            out.append(" ".join([name, *nodes, model, *(f"{key}={drawn[key] * 1e6:.6g}u" for key in ("w", "l"))]))
+            continue
+
+        for number, (_, drawn) in enumerate(found):
+            sized(f"{name} (finger {number + 1} of {len(found)})", drawn, value(params["l"]), "l")
+        sized(name, {"w": sum(drawn.get("w", 0) for _, drawn in found)}, value(params["w"]), "w")
+
+        # each finger's areas go to the schematic's drain and source, whichever end Magic named first
+        sums = dict.fromkeys(("as", "ad", "ps", "pd"), 0.0)
+        for nodes, drawn in found:
+            flipped = nodes[0] != terminals[0]
+            for key in sums:
+                own = key[0] + {"d": "s", "s": "d"}[key[1]] if flipped else key
+                if own not in drawn:
+                    raise Failure(f"Magic gives a finger of {name} no {own}")
+                sums[key] += drawn[own]
+        sizes = [f"{key}={params[key]}" for key in ("w", "l", "ng") if key in params]
+        # pre_layout=0 is the kit's switch for a netlist whose wiring capacitance is extracted
+        out.append(" ".join([name, *terminals, model, *sizes, *(f"{key}={item:.6g}" for key, item in sums.items()), "pre_layout=0"]))
+    return out, dropped
+
+
+def wired(work, schematic, isolbox, warnings):
+    """Magic's netlist with wiring capacitance, the schematic's devices, names and port order, and the isolbox line."""
     ports = subcircuits(cards(schematic))[CELL][0]
     lines = (work / "wired.spice").read_text().splitlines()
-    header = [i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {CELL} ")]
+    header = [line for line in lines if line.lower().startswith(f".subckt {CELL} ")]
     if len(header) != 1:
         raise Failure(f"Magic's netlist has {len(header)} subcircuits {CELL}")
-    drawn = lines[header[0]].split()[2:]
+    drawn = header[0].split()[2:]
     if sorted(drawn) != sorted(ports):
         raise Failure(f"ports drawn {' '.join(drawn)} differ from the schematic's {' '.join(ports)}")
-    lines[header[0]] = f".subckt {CELL} {' '.join(ports)}"
+    devices, dropped = merged(lines, flat(subcircuits(cards(schematic))), warnings)
 
     # Magic keeps each rppd body as a node joined to nothing but capacitors, which leaves ngspice without
     # an operating point, so half of the body's capacitance goes to each end of its resistor
     bodies = resistor_bodies(work)
-    capacitors, kept = [], []
+    capacitors = []
     for line in lines:
         if not line.startswith("C"):
-            kept.append(line)
             continue
         name, first, second, farads = line.split()[:4]
         shares = [bodies.get(node, (node,)) for node in (first, second)]
@@ -253,18 +348,18 @@ def wired(work, schematic, isolbox):
         for i, (a, b) in enumerate(pairs):
             if a != b:
                 capacitors.append((name if len(pairs) == 1 else f"{name}_{i}", a, b, value(farads) / len(pairs)))
-    lines = kept
-    terminals = set(ports) | {field for line in lines if line.startswith("X") for field in line.split()[1:]}
+    terminals = set(ports) | {node for line in devices for node in split(line)[1]}
     floating = {node for _, a, b, _ in capacitors for node in (a, b)} - terminals
     if floating:
         raise Failure(f"nodes with nothing but capacitance: {' '.join(sorted(floating))}")
 
     instance, isolbox_nets, *_ = split(isolbox)
-    if set(isolbox_nets) - terminals or instance in {line.split()[0] for line in lines if line.startswith("X")}:
+    if set(isolbox_nets) - terminals or instance in {line.split()[0] for line in devices}:
         raise Failure(f"the isolbox line cannot join Magic's netlist: {isolbox}")
-    ends = max(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
-    lines[ends:ends] = [isolbox, *(f"{name} {a} {b} {farads * 1e15:.6g}f" for name, a, b, farads in capacitors)]
-    return "\n".join(lines) + "\n", len(capacitors), sum(farads for *_, farads in capacitors) * 1e15
+    text = [f"* {CELL} extracted by Magic: one device for each of the schematic's, its fingers merged, with the schematic's names",
+            f".subckt {CELL} {' '.join(ports)}", *devices, isolbox,
+            *(f"{name} {a} {b} {farads * 1e15:.6g}f" for name, a, b, farads in capacitors), f".ends {CELL}"]
+    return "\n".join(text) + "\n", len(devices), dropped, len(capacitors), sum(farads for *_, farads in capacitors) * 1e15
 
 
 def main(argv=None):
@@ -290,11 +385,12 @@ def main(argv=None):
             return 0 if matched else 1
         if not args.out:
             raise Failure("extract needs --out")
-        text, count, total = wired(work, args.schematic, isolbox)
+        text, count, dropped, capacitors, total = wired(work, args.schematic, isolbox, warnings)
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(text)
         print("\n".join(lines))
-        print(f"own extraction {args.out}: {count} wiring capacitors, {total:.1f} fF in all, and {isolbox}")
+        print(f"own extraction {args.out}: {count} devices named as in the schematic ({dropped} shorted dummies dropped), "
+              f"{capacitors} wiring capacitors, {total:.1f} fF in all, and {isolbox}")
         return 0
     except (Failure, rules.Unreadable, subprocess.TimeoutExpired) as error:
         print(f"own {args.step} FAILED: {error}", file=sys.stderr)

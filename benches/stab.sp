@@ -1,4 +1,4 @@
-* loop gains by Tian's method: input sensor (bus at rest and at both signal peaks, inner input), follower, vcg replica loop
+* loop gains by Tian's method on the extracted cdba: input sensor (bus at rest and at both signal peaks, inner input), follower, vcg replica loop
 .include benches/load.spice
 .param vref=0.25
 
@@ -24,42 +24,28 @@ vdf df vss 0.8
 .ends gate_loads
 xloads vdd 0 vcg vbp vbs vbt gate_loads
 
-* cdba1's p sensor on the bus, its drain on z; the same sensor again with the bus at each signal peak
-xsp vdd 0 p1 z vop gp vbt vbs vcg off current_sensor
+* one extracted cdba, opened where each amplifier drives a gate: M1 of the p sensor (driven by vop), M1 of the
+* n sensor (von) and M7 of the follower (f); benches/stab.py writes cdba_loops from the extraction
+xdut vdd 0 p1 n1 z w vcg vcp vbp off vbs vbt vop gp von gn f g cdba_loops
 vxp gp vop dc 0 ac 0
 ixp 0 gp dc 0 ac 0
+vxn gn von dc 0 ac 0
+ixn 0 gn dc 0 ac 0
+vxf g f dc 0 ac 0
+ixf 0 g dc 0 ac 0
+
+* p on the bus, as in cdba1; the control section sets the bus at rest and at each signal peak
 ibus vrefbus p1 dc 0
 rbus p1 vrefbus 1meg
 cbus p1 vrefbus 2p
 
-xsph vdd 0 p1h z voph gph vbt vbs vcg off current_sensor
-vxph gph voph dc 0 ac 0
-ixph 0 gph dc 0 ac 0
-ibush vrefbus p1h dc 7.5u
-rbush p1h vrefbus 1meg
-cbush p1h vrefbus 2p
-
-xspl vdd 0 p1l z vopl gpl vbt vbs vcg off current_sensor
-vxpl gpl vopl dc 0 ac 0
-ixpl 0 gpl dc 0 ac 0
-ibusl vrefbus p1l dc -7.5u
-rbusl p1l vrefbus 1meg
-cbusl p1l vrefbus 2p
-
-* cdba1's n sensor, fed from w1 and w2 through 9 and 12 kOhm, its drain into the mirror
-xsn vdd 0 n1 m von gn vbt vbs vcg off current_sensor
-vxn gn von dc 0 ac 0
-ixn 0 gn dc 0 ac 0
+* n fed from w1 and w2 through 9 and 12 kOhm, as in cdba1
 vw1 w1 0 {vref}
 vw2 w2 0 {vref}
 xr1t w1 n1 0 rppd w=2u l=69.38u b=0 m=1
 xr21 w2 n1 0 rppd w=2u l=92.59u b=0 m=1
-xsub vdd 0 m vcp z subtractor
 
-* cdba5's follower with its loads: 20 kOhm into n4 and n5, and the sampling switch into 2 pF
-xfol vdd 0 z w f g vbp off follower
-vxf g f dc 0 ac 0
-ixf 0 g dc 0 ac 0
+* w with cdba5's loads: 20 kOhm into n4 and n5, and the sampling switch into 2 pF
 xr54 w n4 0 rppd w=2u l=154.5u b=0 m=1
 xr5t w n5 0 rppd w=2u l=154.5u b=0 m=1
 vn4 n4 0 {vref}
@@ -79,9 +65,9 @@ let w_error = v(w) - v(vref)
 meas dc z_set when w_error=0
 alter vzset dc = $&z_set
 op
-print v(vcg) v(p1) v(p1h) v(p1l) v(n1) v(vop) v(voph) v(vopl) v(von) v(f) v(w) v(z)
+print v(vcg) v(p1) v(n1) v(vop) v(von) v(f) v(w) v(z)
 
-* sensor on the bus
+* sensor on the bus, at rest
 alter vxp ac = 1
 ac dec 40 10k 2g
 let va = v(vop)
@@ -94,28 +80,31 @@ wrdata stab_bus.txt ac1.va ac1.vb ix
 alter ixp ac = 0
 
 * sensor on the bus, 7.5 uA in
-alter vxph ac = 1
+alter ibus dc = 7.5u
+alter vxp ac = 1
 ac dec 40 10k 2g
-let va = v(voph)
-let vb = v(gph)
-alter vxph ac = 0
-alter ixph ac = 1
+let va = v(vop)
+let vb = v(gp)
+alter vxp ac = 0
+alter ixp ac = 1
 ac dec 40 10k 2g
-let ix = i(vxph)
+let ix = i(vxp)
 wrdata stab_bus_high.txt ac3.va ac3.vb ix
-alter ixph ac = 0
+alter ixp ac = 0
 
 * sensor on the bus, 7.5 uA out
-alter vxpl ac = 1
+alter ibus dc = -7.5u
+alter vxp ac = 1
 ac dec 40 10k 2g
-let va = v(vopl)
-let vb = v(gpl)
-alter vxpl ac = 0
-alter ixpl ac = 1
+let va = v(vop)
+let vb = v(gp)
+alter vxp ac = 0
+alter ixp ac = 1
 ac dec 40 10k 2g
-let ix = i(vxpl)
+let ix = i(vxp)
 wrdata stab_bus_low.txt ac5.va ac5.vb ix
-alter ixpl ac = 0
+alter ixp ac = 0
+alter ibus dc = 0
 
 * sensor on an inner input
 alter vxn ac = 1

@@ -20,8 +20,8 @@ vclk clock 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
 xload out clock clkdd 0 sample_clocked
 
 .control
-save v(vdd) v(xdut.w1) v(xdut.x1.xfol.x) v(xdut.x1.f) @n.xdut.x1.xfol.xm6.nsg13_lv_nmos[vdss] @n.xdut.x1.xfol.xm7.nsg13_lv_nmos[vdss] @n.xdut.x1.xfol.xm9.nsg13_lv_pmos[vdss] @n.xdut.x1.xfol.xmcg.nsg13_lv_pmos[vdss] @n.xdut.x1.xfol.xms.nsg13_lv_nmos[vdss] v(xdut.w2) v(xdut.x2.xfol.x) v(xdut.x2.f) @n.xdut.x2.xfol.xm6.nsg13_lv_nmos[vdss] @n.xdut.x2.xfol.xm7.nsg13_lv_nmos[vdss] @n.xdut.x2.xfol.xm9.nsg13_lv_pmos[vdss] @n.xdut.x2.xfol.xmcg.nsg13_lv_pmos[vdss] @n.xdut.x2.xfol.xms.nsg13_lv_nmos[vdss] v(xdut.w3) v(xdut.x3.xfol.x) v(xdut.x3.f) @n.xdut.x3.xfol.xm6.nsg13_lv_nmos[vdss] @n.xdut.x3.xfol.xm7.nsg13_lv_nmos[vdss] @n.xdut.x3.xfol.xm9.nsg13_lv_pmos[vdss] @n.xdut.x3.xfol.xmcg.nsg13_lv_pmos[vdss] @n.xdut.x3.xfol.xms.nsg13_lv_nmos[vdss] v(xdut.w4) v(xdut.x4.xfol.x) v(xdut.x4.f) @n.xdut.x4.xfol.xm6.nsg13_lv_nmos[vdss] @n.xdut.x4.xfol.xm7.nsg13_lv_nmos[vdss] @n.xdut.x4.xfol.xm9.nsg13_lv_pmos[vdss] @n.xdut.x4.xfol.xmcg.nsg13_lv_pmos[vdss] @n.xdut.x4.xfol.xms.nsg13_lv_nmos[vdss] v(out) v(xdut.x5.xfol.x) v(xdut.x5.f) @n.xdut.x5.xfol.xm6.nsg13_lv_nmos[vdss] @n.xdut.x5.xfol.xm7.nsg13_lv_nmos[vdss] @n.xdut.x5.xfol.xm9.nsg13_lv_pmos[vdss] @n.xdut.x5.xfol.xmcg.nsg13_lv_pmos[vdss] @n.xdut.x5.xfol.xms.nsg13_lv_nmos[vdss]
-save @n.xdut.x1.xsensp.xm1.nsg13_lv_nmos[vds] @n.xdut.x1.xsensp.xm1.nsg13_lv_nmos[vdss] @n.xdut.x1.xsensp.xms.nsg13_lv_nmos[vds] @n.xdut.x1.xsensp.xms.nsg13_lv_nmos[vdss] @n.xdut.x1.xsensn.xm1.nsg13_lv_nmos[vds] @n.xdut.x1.xsensn.xm1.nsg13_lv_nmos[vdss] @n.xdut.x1.xsensn.xms.nsg13_lv_nmos[vds] @n.xdut.x1.xsensn.xms.nsg13_lv_nmos[vdss] @n.xdut.x1.xsub.xm4.nsg13_lv_pmos[vds] @n.xdut.x1.xsub.xm4.nsg13_lv_pmos[vdss] @n.xdut.x1.xsub.xm4c.nsg13_lv_pmos[vds] @n.xdut.x1.xsub.xm4c.nsg13_lv_pmos[vdss] @n.xdut.x1.xsub.xm5.nsg13_lv_pmos[vds] @n.xdut.x1.xsub.xm5.nsg13_lv_pmos[vdss] @n.xdut.x1.xsub.xm5c.nsg13_lv_pmos[vds] @n.xdut.x1.xsub.xm5c.nsg13_lv_pmos[vdss] @n.xdut.x2.xsensp.xm1.nsg13_lv_nmos[vds] @n.xdut.x2.xsensp.xm1.nsg13_lv_nmos[vdss] @n.xdut.x2.xsensp.xms.nsg13_lv_nmos[vds] @n.xdut.x2.xsensp.xms.nsg13_lv_nmos[vdss] @n.xdut.x2.xsensn.xm1.nsg13_lv_nmos[vds] @n.xdut.x2.xsensn.xm1.nsg13_lv_nmos[vdss] @n.xdut.x2.xsensn.xms.nsg13_lv_nmos[vds] @n.xdut.x2.xsensn.xms.nsg13_lv_nmos[vdss] @n.xdut.x2.xsub.xm4.nsg13_lv_pmos[vds] @n.xdut.x2.xsub.xm4.nsg13_lv_pmos[vdss] @n.xdut.x2.xsub.xm4c.nsg13_lv_pmos[vds] @n.xdut.x2.xsub.xm4c.nsg13_lv_pmos[vdss] @n.xdut.x2.xsub.xm5.nsg13_lv_pmos[vds] @n.xdut.x2.xsub.xm5.nsg13_lv_pmos[vdss] @n.xdut.x2.xsub.xm5c.nsg13_lv_pmos[vds] @n.xdut.x2.xsub.xm5c.nsg13_lv_pmos[vdss] @n.xdut.x3.xsensp.xm1.nsg13_lv_nmos[vds] @n.xdut.x3.xsensp.xm1.nsg13_lv_nmos[vdss] @n.xdut.x3.xsensp.xms.nsg13_lv_nmos[vds] @n.xdut.x3.xsensp.xms.nsg13_lv_nmos[vdss] @n.xdut.x3.xsensn.xm1.nsg13_lv_nmos[vds] @n.xdut.x3.xsensn.xm1.nsg13_lv_nmos[vdss] @n.xdut.x3.xsensn.xms.nsg13_lv_nmos[vds] @n.xdut.x3.xsensn.xms.nsg13_lv_nmos[vdss] @n.xdut.x3.xsub.xm4.nsg13_lv_pmos[vds] @n.xdut.x3.xsub.xm4.nsg13_lv_pmos[vdss] @n.xdut.x3.xsub.xm4c.nsg13_lv_pmos[vds] @n.xdut.x3.xsub.xm4c.nsg13_lv_pmos[vdss] @n.xdut.x3.xsub.xm5.nsg13_lv_pmos[vds] @n.xdut.x3.xsub.xm5.nsg13_lv_pmos[vdss] @n.xdut.x3.xsub.xm5c.nsg13_lv_pmos[vds] @n.xdut.x3.xsub.xm5c.nsg13_lv_pmos[vdss] @n.xdut.x4.xsensp.xm1.nsg13_lv_nmos[vds] @n.xdut.x4.xsensp.xm1.nsg13_lv_nmos[vdss] @n.xdut.x4.xsensp.xms.nsg13_lv_nmos[vds] @n.xdut.x4.xsensp.xms.nsg13_lv_nmos[vdss] @n.xdut.x4.xsensn.xm1.nsg13_lv_nmos[vds] @n.xdut.x4.xsensn.xm1.nsg13_lv_nmos[vdss] @n.xdut.x4.xsensn.xms.nsg13_lv_nmos[vds] @n.xdut.x4.xsensn.xms.nsg13_lv_nmos[vdss] @n.xdut.x4.xsub.xm4.nsg13_lv_pmos[vds] @n.xdut.x4.xsub.xm4.nsg13_lv_pmos[vdss] @n.xdut.x4.xsub.xm4c.nsg13_lv_pmos[vds] @n.xdut.x4.xsub.xm4c.nsg13_lv_pmos[vdss] @n.xdut.x4.xsub.xm5.nsg13_lv_pmos[vds] @n.xdut.x4.xsub.xm5.nsg13_lv_pmos[vdss] @n.xdut.x4.xsub.xm5c.nsg13_lv_pmos[vds] @n.xdut.x4.xsub.xm5c.nsg13_lv_pmos[vdss] @n.xdut.x5.xsensp.xm1.nsg13_lv_nmos[vds] @n.xdut.x5.xsensp.xm1.nsg13_lv_nmos[vdss] @n.xdut.x5.xsensp.xms.nsg13_lv_nmos[vds] @n.xdut.x5.xsensp.xms.nsg13_lv_nmos[vdss] @n.xdut.x5.xsensn.xm1.nsg13_lv_nmos[vds] @n.xdut.x5.xsensn.xm1.nsg13_lv_nmos[vdss] @n.xdut.x5.xsensn.xms.nsg13_lv_nmos[vds] @n.xdut.x5.xsensn.xms.nsg13_lv_nmos[vdss] @n.xdut.x5.xsub.xm4.nsg13_lv_pmos[vds] @n.xdut.x5.xsub.xm4.nsg13_lv_pmos[vdss] @n.xdut.x5.xsub.xm4c.nsg13_lv_pmos[vds] @n.xdut.x5.xsub.xm4c.nsg13_lv_pmos[vdss] @n.xdut.x5.xsub.xm5.nsg13_lv_pmos[vds] @n.xdut.x5.xsub.xm5.nsg13_lv_pmos[vdss] @n.xdut.x5.xsub.xm5c.nsg13_lv_pmos[vds] @n.xdut.x5.xsub.xm5c.nsg13_lv_pmos[vdss]
+save v(vdd) v(xdut.w1) v(xdut.x1.xfol_x) v(xdut.x1.f) @n.xdut.x1.xfol_xm6.nsg13_lv_nmos[vdss] @n.xdut.x1.xfol_xm7.nsg13_lv_nmos[vdss] @n.xdut.x1.xfol_xm9.nsg13_lv_pmos[vdss] @n.xdut.x1.xfol_xmcg.nsg13_lv_pmos[vdss] @n.xdut.x1.xfol_xms.nsg13_lv_nmos[vdss] v(xdut.w2) v(xdut.x2.xfol_x) v(xdut.x2.f) @n.xdut.x2.xfol_xm6.nsg13_lv_nmos[vdss] @n.xdut.x2.xfol_xm7.nsg13_lv_nmos[vdss] @n.xdut.x2.xfol_xm9.nsg13_lv_pmos[vdss] @n.xdut.x2.xfol_xmcg.nsg13_lv_pmos[vdss] @n.xdut.x2.xfol_xms.nsg13_lv_nmos[vdss] v(xdut.w3) v(xdut.x3.xfol_x) v(xdut.x3.f) @n.xdut.x3.xfol_xm6.nsg13_lv_nmos[vdss] @n.xdut.x3.xfol_xm7.nsg13_lv_nmos[vdss] @n.xdut.x3.xfol_xm9.nsg13_lv_pmos[vdss] @n.xdut.x3.xfol_xmcg.nsg13_lv_pmos[vdss] @n.xdut.x3.xfol_xms.nsg13_lv_nmos[vdss] v(xdut.w4) v(xdut.x4.xfol_x) v(xdut.x4.f) @n.xdut.x4.xfol_xm6.nsg13_lv_nmos[vdss] @n.xdut.x4.xfol_xm7.nsg13_lv_nmos[vdss] @n.xdut.x4.xfol_xm9.nsg13_lv_pmos[vdss] @n.xdut.x4.xfol_xmcg.nsg13_lv_pmos[vdss] @n.xdut.x4.xfol_xms.nsg13_lv_nmos[vdss] v(out) v(xdut.x5.xfol_x) v(xdut.x5.f) @n.xdut.x5.xfol_xm6.nsg13_lv_nmos[vdss] @n.xdut.x5.xfol_xm7.nsg13_lv_nmos[vdss] @n.xdut.x5.xfol_xm9.nsg13_lv_pmos[vdss] @n.xdut.x5.xfol_xmcg.nsg13_lv_pmos[vdss] @n.xdut.x5.xfol_xms.nsg13_lv_nmos[vdss]
+save @n.xdut.x1.xsensp_xm1.nsg13_lv_nmos[vds] @n.xdut.x1.xsensp_xm1.nsg13_lv_nmos[vdss] @n.xdut.x1.xsensp_xms.nsg13_lv_nmos[vds] @n.xdut.x1.xsensp_xms.nsg13_lv_nmos[vdss] @n.xdut.x1.xsensn_xm1.nsg13_lv_nmos[vds] @n.xdut.x1.xsensn_xm1.nsg13_lv_nmos[vdss] @n.xdut.x1.xsensn_xms.nsg13_lv_nmos[vds] @n.xdut.x1.xsensn_xms.nsg13_lv_nmos[vdss] @n.xdut.x1.xsub_xm4.nsg13_lv_pmos[vds] @n.xdut.x1.xsub_xm4.nsg13_lv_pmos[vdss] @n.xdut.x1.xsub_xm4c.nsg13_lv_pmos[vds] @n.xdut.x1.xsub_xm4c.nsg13_lv_pmos[vdss] @n.xdut.x1.xsub_xm5.nsg13_lv_pmos[vds] @n.xdut.x1.xsub_xm5.nsg13_lv_pmos[vdss] @n.xdut.x1.xsub_xm5c.nsg13_lv_pmos[vds] @n.xdut.x1.xsub_xm5c.nsg13_lv_pmos[vdss] @n.xdut.x2.xsensp_xm1.nsg13_lv_nmos[vds] @n.xdut.x2.xsensp_xm1.nsg13_lv_nmos[vdss] @n.xdut.x2.xsensp_xms.nsg13_lv_nmos[vds] @n.xdut.x2.xsensp_xms.nsg13_lv_nmos[vdss] @n.xdut.x2.xsensn_xm1.nsg13_lv_nmos[vds] @n.xdut.x2.xsensn_xm1.nsg13_lv_nmos[vdss] @n.xdut.x2.xsensn_xms.nsg13_lv_nmos[vds] @n.xdut.x2.xsensn_xms.nsg13_lv_nmos[vdss] @n.xdut.x2.xsub_xm4.nsg13_lv_pmos[vds] @n.xdut.x2.xsub_xm4.nsg13_lv_pmos[vdss] @n.xdut.x2.xsub_xm4c.nsg13_lv_pmos[vds] @n.xdut.x2.xsub_xm4c.nsg13_lv_pmos[vdss] @n.xdut.x2.xsub_xm5.nsg13_lv_pmos[vds] @n.xdut.x2.xsub_xm5.nsg13_lv_pmos[vdss] @n.xdut.x2.xsub_xm5c.nsg13_lv_pmos[vds] @n.xdut.x2.xsub_xm5c.nsg13_lv_pmos[vdss] @n.xdut.x3.xsensp_xm1.nsg13_lv_nmos[vds] @n.xdut.x3.xsensp_xm1.nsg13_lv_nmos[vdss] @n.xdut.x3.xsensp_xms.nsg13_lv_nmos[vds] @n.xdut.x3.xsensp_xms.nsg13_lv_nmos[vdss] @n.xdut.x3.xsensn_xm1.nsg13_lv_nmos[vds] @n.xdut.x3.xsensn_xm1.nsg13_lv_nmos[vdss] @n.xdut.x3.xsensn_xms.nsg13_lv_nmos[vds] @n.xdut.x3.xsensn_xms.nsg13_lv_nmos[vdss] @n.xdut.x3.xsub_xm4.nsg13_lv_pmos[vds] @n.xdut.x3.xsub_xm4.nsg13_lv_pmos[vdss] @n.xdut.x3.xsub_xm4c.nsg13_lv_pmos[vds] @n.xdut.x3.xsub_xm4c.nsg13_lv_pmos[vdss] @n.xdut.x3.xsub_xm5.nsg13_lv_pmos[vds] @n.xdut.x3.xsub_xm5.nsg13_lv_pmos[vdss] @n.xdut.x3.xsub_xm5c.nsg13_lv_pmos[vds] @n.xdut.x3.xsub_xm5c.nsg13_lv_pmos[vdss] @n.xdut.x4.xsensp_xm1.nsg13_lv_nmos[vds] @n.xdut.x4.xsensp_xm1.nsg13_lv_nmos[vdss] @n.xdut.x4.xsensp_xms.nsg13_lv_nmos[vds] @n.xdut.x4.xsensp_xms.nsg13_lv_nmos[vdss] @n.xdut.x4.xsensn_xm1.nsg13_lv_nmos[vds] @n.xdut.x4.xsensn_xm1.nsg13_lv_nmos[vdss] @n.xdut.x4.xsensn_xms.nsg13_lv_nmos[vds] @n.xdut.x4.xsensn_xms.nsg13_lv_nmos[vdss] @n.xdut.x4.xsub_xm4.nsg13_lv_pmos[vds] @n.xdut.x4.xsub_xm4.nsg13_lv_pmos[vdss] @n.xdut.x4.xsub_xm4c.nsg13_lv_pmos[vds] @n.xdut.x4.xsub_xm4c.nsg13_lv_pmos[vdss] @n.xdut.x4.xsub_xm5.nsg13_lv_pmos[vds] @n.xdut.x4.xsub_xm5.nsg13_lv_pmos[vdss] @n.xdut.x4.xsub_xm5c.nsg13_lv_pmos[vds] @n.xdut.x4.xsub_xm5c.nsg13_lv_pmos[vdss] @n.xdut.x5.xsensp_xm1.nsg13_lv_nmos[vds] @n.xdut.x5.xsensp_xm1.nsg13_lv_nmos[vdss] @n.xdut.x5.xsensp_xms.nsg13_lv_nmos[vds] @n.xdut.x5.xsensp_xms.nsg13_lv_nmos[vdss] @n.xdut.x5.xsensn_xm1.nsg13_lv_nmos[vds] @n.xdut.x5.xsensn_xm1.nsg13_lv_nmos[vdss] @n.xdut.x5.xsensn_xms.nsg13_lv_nmos[vds] @n.xdut.x5.xsensn_xms.nsg13_lv_nmos[vdss] @n.xdut.x5.xsub_xm4.nsg13_lv_pmos[vds] @n.xdut.x5.xsub_xm4.nsg13_lv_pmos[vdss] @n.xdut.x5.xsub_xm4c.nsg13_lv_pmos[vds] @n.xdut.x5.xsub_xm4c.nsg13_lv_pmos[vdss] @n.xdut.x5.xsub_xm5.nsg13_lv_pmos[vds] @n.xdut.x5.xsub_xm5.nsg13_lv_pmos[vdss] @n.xdut.x5.xsub_xm5c.nsg13_lv_pmos[vds] @n.xdut.x5.xsub_xm5c.nsg13_lv_pmos[vdss]
 * input sensors and mirror, at 1 MHz (z5 carries the output's full swing while M1 of the p sensors carries
 * its largest current) and at 2.4 MHz: M1 above each input, the sinks MS at vref, and M4, M4c, M5 and M5c
 define least(a, b) (a + b - abs(a - b)) / 2
@@ -34,46 +34,46 @@ foreach tone 1meg 2.4meg
   let m1 = $m1_least
   let sink = $sink_least
   let mirror = $mirror_least
-  let m1 = least(m1, vecmin(@n.xdut.x1.xsensp.xm1.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensp.xm1.nsg13_lv_nmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x1.xsensn.xm1.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensn.xm1.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x1.xsensp.xms.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensp.xms.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x1.xsensn.xms.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensn.xms.nsg13_lv_nmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub.xm4.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub.xm4.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub.xm4c.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub.xm4c.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub.xm5.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub.xm5.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub.xm5c.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub.xm5c.nsg13_lv_pmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x2.xsensp.xm1.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensp.xm1.nsg13_lv_nmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x2.xsensn.xm1.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensn.xm1.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x2.xsensp.xms.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensp.xms.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x2.xsensn.xms.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensn.xms.nsg13_lv_nmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub.xm4.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub.xm4.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub.xm4c.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub.xm4c.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub.xm5.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub.xm5.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub.xm5c.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub.xm5c.nsg13_lv_pmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x3.xsensp.xm1.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensp.xm1.nsg13_lv_nmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x3.xsensn.xm1.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensn.xm1.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x3.xsensp.xms.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensp.xms.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x3.xsensn.xms.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensn.xms.nsg13_lv_nmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub.xm4.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub.xm4.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub.xm4c.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub.xm4c.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub.xm5.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub.xm5.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub.xm5c.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub.xm5c.nsg13_lv_pmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x4.xsensp.xm1.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensp.xm1.nsg13_lv_nmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x4.xsensn.xm1.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensn.xm1.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x4.xsensp.xms.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensp.xms.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x4.xsensn.xms.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensn.xms.nsg13_lv_nmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub.xm4.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub.xm4.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub.xm4c.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub.xm4c.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub.xm5.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub.xm5.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub.xm5c.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub.xm5c.nsg13_lv_pmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x5.xsensp.xm1.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensp.xm1.nsg13_lv_nmos[vdss]))
-  let m1 = least(m1, vecmin(@n.xdut.x5.xsensn.xm1.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensn.xm1.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x5.xsensp.xms.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensp.xms.nsg13_lv_nmos[vdss]))
-  let sink = least(sink, vecmin(@n.xdut.x5.xsensn.xms.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensn.xms.nsg13_lv_nmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub.xm4.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub.xm4.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub.xm4c.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub.xm4c.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub.xm5.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub.xm5.nsg13_lv_pmos[vdss]))
-  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub.xm5c.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub.xm5c.nsg13_lv_pmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x1.xsensp_xm1.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensp_xm1.nsg13_lv_nmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x1.xsensn_xm1.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensn_xm1.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x1.xsensp_xms.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensp_xms.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x1.xsensn_xms.nsg13_lv_nmos[vds] - @n.xdut.x1.xsensn_xms.nsg13_lv_nmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub_xm4.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub_xm4.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub_xm4c.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub_xm4c.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub_xm5.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub_xm5.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x1.xsub_xm5c.nsg13_lv_pmos[vds] - @n.xdut.x1.xsub_xm5c.nsg13_lv_pmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x2.xsensp_xm1.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensp_xm1.nsg13_lv_nmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x2.xsensn_xm1.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensn_xm1.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x2.xsensp_xms.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensp_xms.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x2.xsensn_xms.nsg13_lv_nmos[vds] - @n.xdut.x2.xsensn_xms.nsg13_lv_nmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub_xm4.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub_xm4.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub_xm4c.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub_xm4c.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub_xm5.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub_xm5.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x2.xsub_xm5c.nsg13_lv_pmos[vds] - @n.xdut.x2.xsub_xm5c.nsg13_lv_pmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x3.xsensp_xm1.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensp_xm1.nsg13_lv_nmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x3.xsensn_xm1.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensn_xm1.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x3.xsensp_xms.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensp_xms.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x3.xsensn_xms.nsg13_lv_nmos[vds] - @n.xdut.x3.xsensn_xms.nsg13_lv_nmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub_xm4.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub_xm4.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub_xm4c.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub_xm4c.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub_xm5.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub_xm5.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x3.xsub_xm5c.nsg13_lv_pmos[vds] - @n.xdut.x3.xsub_xm5c.nsg13_lv_pmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x4.xsensp_xm1.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensp_xm1.nsg13_lv_nmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x4.xsensn_xm1.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensn_xm1.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x4.xsensp_xms.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensp_xms.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x4.xsensn_xms.nsg13_lv_nmos[vds] - @n.xdut.x4.xsensn_xms.nsg13_lv_nmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub_xm4.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub_xm4.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub_xm4c.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub_xm4c.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub_xm5.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub_xm5.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x4.xsub_xm5c.nsg13_lv_pmos[vds] - @n.xdut.x4.xsub_xm5c.nsg13_lv_pmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x5.xsensp_xm1.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensp_xm1.nsg13_lv_nmos[vdss]))
+  let m1 = least(m1, vecmin(@n.xdut.x5.xsensn_xm1.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensn_xm1.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x5.xsensp_xms.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensp_xms.nsg13_lv_nmos[vdss]))
+  let sink = least(sink, vecmin(@n.xdut.x5.xsensn_xms.nsg13_lv_nmos[vds] - @n.xdut.x5.xsensn_xms.nsg13_lv_nmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub_xm4.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub_xm4.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub_xm4c.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub_xm4c.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub_xm5.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub_xm5.nsg13_lv_pmos[vdss]))
+  let mirror = least(mirror, vecmin(@n.xdut.x5.xsub_xm5c.nsg13_lv_pmos[vds] - @n.xdut.x5.xsub_xm5c.nsg13_lv_pmos[vdss]))
   set m1_least = "$&m1"
   set sink_least = "$&sink"
   set mirror_least = "$&mirror"
@@ -84,31 +84,31 @@ let mirror_margin_mv = 1000 * mirror
 
 * the follower over the last tone, 2.4 MHz
 * Vds - Vdsat of M6 (x - w), M7 (w), M9 (vdd - x), MCG (x - f) and MS (f) in every cdba, sample by sample
-let m6_1 = vecmin(v(xdut.x1.xfol.x) - v(xdut.w1) - @n.xdut.x1.xfol.xm6.nsg13_lv_nmos[vdss])
-let m7_1 = vecmin(v(xdut.w1) - @n.xdut.x1.xfol.xm7.nsg13_lv_nmos[vdss])
-let m9_1 = vecmin(v(vdd) - v(xdut.x1.xfol.x) - @n.xdut.x1.xfol.xm9.nsg13_lv_pmos[vdss])
-let mcg_1 = vecmin(v(xdut.x1.xfol.x) - v(xdut.x1.f) - @n.xdut.x1.xfol.xmcg.nsg13_lv_pmos[vdss])
-let ms_1 = vecmin(v(xdut.x1.f) - @n.xdut.x1.xfol.xms.nsg13_lv_nmos[vdss])
-let m6_2 = vecmin(v(xdut.x2.xfol.x) - v(xdut.w2) - @n.xdut.x2.xfol.xm6.nsg13_lv_nmos[vdss])
-let m7_2 = vecmin(v(xdut.w2) - @n.xdut.x2.xfol.xm7.nsg13_lv_nmos[vdss])
-let m9_2 = vecmin(v(vdd) - v(xdut.x2.xfol.x) - @n.xdut.x2.xfol.xm9.nsg13_lv_pmos[vdss])
-let mcg_2 = vecmin(v(xdut.x2.xfol.x) - v(xdut.x2.f) - @n.xdut.x2.xfol.xmcg.nsg13_lv_pmos[vdss])
-let ms_2 = vecmin(v(xdut.x2.f) - @n.xdut.x2.xfol.xms.nsg13_lv_nmos[vdss])
-let m6_3 = vecmin(v(xdut.x3.xfol.x) - v(xdut.w3) - @n.xdut.x3.xfol.xm6.nsg13_lv_nmos[vdss])
-let m7_3 = vecmin(v(xdut.w3) - @n.xdut.x3.xfol.xm7.nsg13_lv_nmos[vdss])
-let m9_3 = vecmin(v(vdd) - v(xdut.x3.xfol.x) - @n.xdut.x3.xfol.xm9.nsg13_lv_pmos[vdss])
-let mcg_3 = vecmin(v(xdut.x3.xfol.x) - v(xdut.x3.f) - @n.xdut.x3.xfol.xmcg.nsg13_lv_pmos[vdss])
-let ms_3 = vecmin(v(xdut.x3.f) - @n.xdut.x3.xfol.xms.nsg13_lv_nmos[vdss])
-let m6_4 = vecmin(v(xdut.x4.xfol.x) - v(xdut.w4) - @n.xdut.x4.xfol.xm6.nsg13_lv_nmos[vdss])
-let m7_4 = vecmin(v(xdut.w4) - @n.xdut.x4.xfol.xm7.nsg13_lv_nmos[vdss])
-let m9_4 = vecmin(v(vdd) - v(xdut.x4.xfol.x) - @n.xdut.x4.xfol.xm9.nsg13_lv_pmos[vdss])
-let mcg_4 = vecmin(v(xdut.x4.xfol.x) - v(xdut.x4.f) - @n.xdut.x4.xfol.xmcg.nsg13_lv_pmos[vdss])
-let ms_4 = vecmin(v(xdut.x4.f) - @n.xdut.x4.xfol.xms.nsg13_lv_nmos[vdss])
-let m6_5 = vecmin(v(xdut.x5.xfol.x) - v(out) - @n.xdut.x5.xfol.xm6.nsg13_lv_nmos[vdss])
-let m7_5 = vecmin(v(out) - @n.xdut.x5.xfol.xm7.nsg13_lv_nmos[vdss])
-let m9_5 = vecmin(v(vdd) - v(xdut.x5.xfol.x) - @n.xdut.x5.xfol.xm9.nsg13_lv_pmos[vdss])
-let mcg_5 = vecmin(v(xdut.x5.xfol.x) - v(xdut.x5.f) - @n.xdut.x5.xfol.xmcg.nsg13_lv_pmos[vdss])
-let ms_5 = vecmin(v(xdut.x5.f) - @n.xdut.x5.xfol.xms.nsg13_lv_nmos[vdss])
+let m6_1 = vecmin(v(xdut.x1.xfol_x) - v(xdut.w1) - @n.xdut.x1.xfol_xm6.nsg13_lv_nmos[vdss])
+let m7_1 = vecmin(v(xdut.w1) - @n.xdut.x1.xfol_xm7.nsg13_lv_nmos[vdss])
+let m9_1 = vecmin(v(vdd) - v(xdut.x1.xfol_x) - @n.xdut.x1.xfol_xm9.nsg13_lv_pmos[vdss])
+let mcg_1 = vecmin(v(xdut.x1.xfol_x) - v(xdut.x1.f) - @n.xdut.x1.xfol_xmcg.nsg13_lv_pmos[vdss])
+let ms_1 = vecmin(v(xdut.x1.f) - @n.xdut.x1.xfol_xms.nsg13_lv_nmos[vdss])
+let m6_2 = vecmin(v(xdut.x2.xfol_x) - v(xdut.w2) - @n.xdut.x2.xfol_xm6.nsg13_lv_nmos[vdss])
+let m7_2 = vecmin(v(xdut.w2) - @n.xdut.x2.xfol_xm7.nsg13_lv_nmos[vdss])
+let m9_2 = vecmin(v(vdd) - v(xdut.x2.xfol_x) - @n.xdut.x2.xfol_xm9.nsg13_lv_pmos[vdss])
+let mcg_2 = vecmin(v(xdut.x2.xfol_x) - v(xdut.x2.f) - @n.xdut.x2.xfol_xmcg.nsg13_lv_pmos[vdss])
+let ms_2 = vecmin(v(xdut.x2.f) - @n.xdut.x2.xfol_xms.nsg13_lv_nmos[vdss])
+let m6_3 = vecmin(v(xdut.x3.xfol_x) - v(xdut.w3) - @n.xdut.x3.xfol_xm6.nsg13_lv_nmos[vdss])
+let m7_3 = vecmin(v(xdut.w3) - @n.xdut.x3.xfol_xm7.nsg13_lv_nmos[vdss])
+let m9_3 = vecmin(v(vdd) - v(xdut.x3.xfol_x) - @n.xdut.x3.xfol_xm9.nsg13_lv_pmos[vdss])
+let mcg_3 = vecmin(v(xdut.x3.xfol_x) - v(xdut.x3.f) - @n.xdut.x3.xfol_xmcg.nsg13_lv_pmos[vdss])
+let ms_3 = vecmin(v(xdut.x3.f) - @n.xdut.x3.xfol_xms.nsg13_lv_nmos[vdss])
+let m6_4 = vecmin(v(xdut.x4.xfol_x) - v(xdut.w4) - @n.xdut.x4.xfol_xm6.nsg13_lv_nmos[vdss])
+let m7_4 = vecmin(v(xdut.w4) - @n.xdut.x4.xfol_xm7.nsg13_lv_nmos[vdss])
+let m9_4 = vecmin(v(vdd) - v(xdut.x4.xfol_x) - @n.xdut.x4.xfol_xm9.nsg13_lv_pmos[vdss])
+let mcg_4 = vecmin(v(xdut.x4.xfol_x) - v(xdut.x4.f) - @n.xdut.x4.xfol_xmcg.nsg13_lv_pmos[vdss])
+let ms_4 = vecmin(v(xdut.x4.f) - @n.xdut.x4.xfol_xms.nsg13_lv_nmos[vdss])
+let m6_5 = vecmin(v(xdut.x5.xfol_x) - v(out) - @n.xdut.x5.xfol_xm6.nsg13_lv_nmos[vdss])
+let m7_5 = vecmin(v(out) - @n.xdut.x5.xfol_xm7.nsg13_lv_nmos[vdss])
+let m9_5 = vecmin(v(vdd) - v(xdut.x5.xfol_x) - @n.xdut.x5.xfol_xm9.nsg13_lv_pmos[vdss])
+let mcg_5 = vecmin(v(xdut.x5.xfol_x) - v(xdut.x5.f) - @n.xdut.x5.xfol_xmcg.nsg13_lv_pmos[vdss])
+let ms_5 = vecmin(v(xdut.x5.f) - @n.xdut.x5.xfol_xms.nsg13_lv_nmos[vdss])
 
 * least over the five cdba; min(a, b) = (a + b - abs(a - b)) / 2
 let m6 = m6_1

@@ -28,5 +28,5 @@ own-extract: build/extracted/cdba_own.spice
 build/extracted/cdba_own.spice: build/gds/cdba.gds build/netlist/cdba.spice layout/own_lvs.py
 	$(PYTHON_EXE) layout/own_lvs.py extract build/gds/cdba.gds build/netlist/cdba.spice --out $@
 
-# signoff/cdba.toml judges the drawn cell
-signoff: layout
+# signoff/cdba.toml judges the drawn cell, and every configuration simulates its extraction
+signoff: layout own-extract

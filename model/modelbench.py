@@ -23,7 +23,11 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def deck(title, header, netlist, body):
-    """A deck of the project's own: the corner's header, the cells if given, then a bench body with whole paths."""
+    """A deck of the project's own: the corner's header, the cells if given, then a bench body with whole paths.
+
+    Where the cells bring cdba (the extraction), the body's own copy of it is left out, as signoff does for a deck."""
+    if netlist and re.search(r"(?im)^\.subckt cdba\s", Path(netlist).read_text()):
+        body = re.sub(r"(?m)^\.include cells/cdba\.spice\n", "", body)
     body = re.sub(r"(?m)^\.include\s+(cells|benches)/", lambda match: f".include {ROOT}/{match[1]}/", body)
     cells = f".include {netlist}\n" if netlist else ""
     return f"* {title}\n.include {header}\n{cells}{body}\n.end\n"

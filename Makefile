@@ -39,11 +39,9 @@ signoff: netlist model
 	@echo "open items (signoff/pending):"; grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
 
 # the project's own checks where signoff can't serve the drawn CDBA (signoff/pending, tool: rows): the
-# specification's two layout rules, Magic and netgen against the schematic, and cumlad's rows on the benches
-# that take the whole cdba (ac, rin, model) with the project's own extraction in every instance
+# specification's two layout rules, Magic and netgen against the schematic, and the extraction that every
+# bench simulates in cdba's place
 own-check: rules own-lvs own-extract
-	$(PYTHON) layout/extracted_config.py
-	signoff run build/own/cumlad_extracted.toml --only spec
 
 test: pytest signoff own-check
 
@@ -51,28 +49,27 @@ clean:
 	rm -rf build
 
 # the whole filter at tt: its response, printed and drawn
-main: netlist model
+main: netlist model own-extract
 	signoff sim signoff/cumlad.toml ac --corner tt --samples 0 --out build/main
 	$(PYTHON) benches/plot.py build/main/spec/ac/tt/response.txt doc/response_tt.png \
-		--title "Cumlad, schematic, tt (make main)"
+		--title "Cumlad, extracted CDBA, tt (make main)"
 
 # error budget from the block bench over the crossing grid: D's spread by term
-budget: netlist model
+budget: netlist model own-extract
 	$(PYTHON) model/corners.py --out build/budget
 
 # the short benches over the crossing grid, recorded in doc/crossings.rst whatever they show
-crossings: netlist model
+crossings: netlist model own-extract
 	$(PYTHON) model/crossings.py --out build/crossings
 
 # THD of the model over amplitude and frequency, recorded in doc/linearity.rst; its parameters come from the
 # block bench on the project's own extraction of the drawn CDBA, at tt and at the corner of the worst THD, and
-# the schematic filter runs at full scale beside it
+# the transistor filter on the same extraction runs at full scale beside it
 linearity_corners := tt fast_hot
 
 linearity: netlist model own-extract
-	$(PYTHON) layout/extracted_config.py
 	@set -e; for corner in $(linearity_corners); do \
-		signoff sim build/own/cumlad_extracted.toml model --corner $$corner --samples 0 --out build/linearity/$$corner & \
+		signoff sim signoff/cumlad.toml model --corner $$corner --samples 0 --out build/linearity/$$corner & \
 		signoff sim signoff/cumlad.toml thd --corner $$corner --samples 0 --out build/linearity/thd_$$corner & done; wait
 	$(PYTHON) model/linearity.py $(foreach corner,$(linearity_corners),build/linearity/$(corner)/spec/model/$(corner)) \
 		--transistors $(foreach corner,$(linearity_corners),build/linearity/thd_$(corner)/spec/thd/$(corner))

@@ -26,7 +26,7 @@ def response(run, png):
     axis.set_ylabel("gain re DC (dB)")
     axis.set_ylim(-80, 5)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("Response at the five corners (schematic)")
+    axis.set_title("Response at the five corners (extracted CDBA)")
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(png)
@@ -74,7 +74,7 @@ def noise(run, png):
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.set_ylim(bottom=0)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("Output noise density from .noise (schematic)")
+    axis.set_title("Output noise density from .noise (extracted CDBA)")
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(png)
@@ -95,7 +95,7 @@ def startup(run, png, corner="tt"):
     bottom.set_xlabel("time (us)")
     for axis in (top, middle, bottom):
         axis.grid(True, alpha=0.3)
-    top.set_title(f"Start-up and enable at {corner}, 1 us ramp (schematic)")
+    top.set_title(f"Start-up and enable at {corner}, 1 us ramp (extracted CDBA)")
     fig.tight_layout()
     fig.savefig(png)
 

@@ -15,7 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("response", help="wrdata file of frequency and transimpedance")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Cumlad, schematic, tt")
+    parser.add_argument("--title", default="Cumlad, tt")
     args = parser.parse_args(argv)
     data = measure.load(args.response, 2)
     freq, magnitude = data[:, 0], data[:, 1]

@@ -77,7 +77,7 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/linearity.rst")
     parser.add_argument("--source", default="the project's own extraction of the drawn CDBA")
     parser.add_argument("--transistors", nargs="*", default=[],
-                        help="thd bench folders of the schematic, one a corner, run at full scale beside the model")
+                        help="thd bench folders of the transistor filter, one a corner, run at full scale beside the model")
     parser.add_argument("--workers", type=int, default=4)
     args = parser.parse_args(argv)
     out = ROOT / args.out
@@ -145,7 +145,8 @@ def main(argv=None):
                 f"(second harmonic {clocked['hd2_db']:.1f} dB, third {clocked['hd3_db']:.1f} dB) against "
                 f"{tracking['thd_db']:.1f} dB tracking.", ""]
         if any(key[0] == corner for key in transistors):
-            doc += ["The schematic filter at the same corner, full scale, with the same held switch, beside the model.",
+            doc += [f"The transistor filter, with {args.source} in all five places, at the same corner, full scale, "
+                    "with the same held switch, beside the model.",
                     "Where the two differ the model lacks a term (Design failures, Model THD against the transistors).", ""]
             header = ["frequency", "model THD", "transistors THD", "model HD2", "transistors HD2"]
             rows = [[f"{frequency / 1e3:g} kHz", f"{results[corner, 1.0, frequency, False]['thd_db']:.1f}",

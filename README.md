@@ -63,7 +63,7 @@ The model's own corner, the model's THD, the headroom rows and the bus excursion
 
 Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision 3f80520, doc/crossings.rst, whose header notes an uncommitted change under signoff, which was the open-items list that no run reads), every row that the grid runs holds at every point but one: the corner runs from 1.601 to 2.497 MHz, the passband deviation is at most 0.159 dB, THD at most -55.6 dB and the phase margins at least 47.9 degrees. The mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone, and it is listed in signoff/pending. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.021 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity` on 3f80520), with the schematic filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency, nearly all second harmonic: with the ADC's switch held closed the schematic filter gives -47.1 dB at 1 MHz at tt, -47.5 dB at fast_hot and -43.5 dB at slow_cold.
 
-Open items are listed in signoff/pending, which CI prints: signoff's LVS, extraction and extracted simulation of the drawn CDBA, which stop at the isolated p-well (tool rows, with the project's own checks standing in); the noise stretch row, with three attempts in doc/failures.rst; the mirror's headroom at one point of the crossing grid, with four attempts; and the model's THD, which is optimistic at 2 MHz and with the clocked load, with three attempts.
+Open items are listed in signoff/pending, which CI prints: signoff's LVS of the drawn CDBA, which stops at the isolated p-well (a tool row, with `make own-lvs` standing in); the noise stretch row, with three attempts in doc/failures.rst; the mirror's headroom at one point of the crossing grid, with four attempts; and the model's THD, which is optimistic at 2 MHz and with the clocked load, with three attempts.
 
 doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run on revision 4fc7fcb, whose figures are those above, and of `make linearity` on the same revision).
 
@@ -75,13 +75,13 @@ doc/response_tt.png is written by `make main`, and the drawn CDBA is pictured in
 
 The project needs ngspice 45, xschem, OpenVAF, KLayout, Magic, netgen, GNU make, Python 3 with the packages in requirements.txt, the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command that judges the benches and the layout against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. The rows listed in signoff/pending are not judged by that verdict.
 
-    make main        # netlists the cells and runs the whole filter at tt; writes doc/response_tt.png
+    make main        # netlists the cells, extracts the CDBA and runs the whole filter at tt; writes doc/response_tt.png
     make test        # the Python tests, signoff run on every configuration in signoff/, then make own-check
-    make own-check   # the specification's two layout rules, Magic and netgen LVS, and cumlad's rows on the own extraction
+    make own-check   # the specification's two layout rules, Magic and netgen LVS, and the own extraction that every bench simulates
     make layout      # build/gds/cdba.gds from layout/cdba.py; make picture draws doc/cdba_layout.png
-    make budget      # the error budget over the crossing grid
-    make crossings   # the short benches over the crossing grid, into doc/crossings.rst
-    make linearity   # THD of the model over amplitude and frequency, into doc/linearity.rst
+    make budget      # the error budget over the crossing grid, from the block bench on the extracted CDBA
+    make crossings   # the short benches over the crossing grid on the extracted CDBA, into doc/crossings.rst
+    make linearity   # THD of the model over amplitude and frequency, beside the filter on the extracted CDBA, into doc/linearity.rst
     make datasheet   # the datasheet's plots, from the last full signoff run and make linearity
 
 `bash .ci/run` installs from Debian whichever of ngspice, xschem, KLayout, netgen, make, patch and git the machine lacks, and the Python packages, then runs `make test`, as CI does. Magic, OpenVAF, signoff and the PDK have no Debian package and must already be on the machine.

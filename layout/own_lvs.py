@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shlex
@@ -326,7 +327,7 @@ def merged(lines, devices, warnings):
 def wired(work, schematic, isolbox, warnings):
     """Magic's netlist with wiring capacitance, the schematic's devices, names and port order, and the isolbox line."""
     ports = subcircuits(cards(schematic))[CELL][0]
-    lines = (work / "wired.spice").read_text().splitlines()
+    lines = cards(work / "wired.spice")
     header = [line for line in lines if line.lower().startswith(f".subckt {CELL} ")]
     if len(header) != 1:
         raise Failure(f"Magic's netlist has {len(header)} subcircuits {CELL}")
@@ -338,16 +339,20 @@ def wired(work, schematic, isolbox, warnings):
     # Magic keeps each rppd body as a node joined to nothing but capacitors, which leaves ngspice without
     # an operating point, so half of the body's capacitance goes to each end of its resistor
     bodies = resistor_bodies(work)
-    capacitors = []
+    totals = defaultdict(list)
     for line in lines:
         if not line.startswith("C"):
             continue
-        name, first, second, farads = line.split()[:4]
+        _, first, second, farads = line.split()[:4]
         shares = [bodies.get(node, (node,)) for node in (first, second)]
         pairs = [(a, b) for a in shares[0] for b in shares[1]]
-        for i, (a, b) in enumerate(pairs):
+        for a, b in pairs:
             if a != b:
-                capacitors.append((name if len(pairs) == 1 else f"{name}_{i}", a, b, value(farads) / len(pairs)))
+                totals[min(a, b), max(a, b)].append(value(farads) / len(pairs))
+
+    # Magic's order varies from run to run, so the capacitors go by their nets, one for each pair
+    pairs = [(a, b, math.fsum(parts)) for (a, b), parts in sorted(totals.items()) if math.fsum(parts) > 0]
+    capacitors = [(f"C{n}", a, b, farads) for n, (a, b, farads) in enumerate(pairs)]
     terminals = set(ports) | {node for line in devices for node in split(line)[1]}
     floating = {node for _, a, b, _ in capacitors for node in (a, b)} - terminals
     if floating:

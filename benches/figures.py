@@ -80,6 +80,21 @@ def noise(run, png):
     fig.savefig(png)
 
 
+def ripple(run, png):
+    fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for corner in CORNERS:
+        data = measure.load(run / "psrr" / corner / "psrr.txt", 2)
+        axis.semilogx(data[:, 0], data[:, 1], label=f"{corner}, worst {data[:, 1].max():.1f} dB")
+    axis.axhline(-30, color="k", linestyle="--", linewidth=0.8, label="row limit, -30 dB")
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("out / vdd ripple (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.set_title("Supply ripple at the output, en on vdd")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
 def startup(run, png, corner="tt"):
     data = measure.load(run / "startup" / f"{corner}_ramp_us_1" / "startup.txt", 7)
     time = data[:, 0] * 1e6
@@ -112,6 +127,7 @@ def main(argv=None):
         distortion(Path(args.linearity), run / "values.csv", out / "datasheet_thd.png")
         noise(run, out / "datasheet_noise.png")
         startup(run, out / "datasheet_startup.png")
+        ripple(run, out / "datasheet_ripple.png")
     except (measure.BadInput, FileNotFoundError, KeyError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -8,11 +8,12 @@ from pathlib import Path
 import grid
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("ac", "rin", "swing", "stab", "thd")
+BENCHES = ("ac", "rin", "swing", "stab", "thd", "psrr")
 
-# figure, heading, lower and upper limit of the specification's row (or of the project's own row)
+# figure, heading, lower and upper limit of the specification's row (or of the project's own row); the corner is
+# held 0.5% inside its row over the grid
 COLUMNS = {
-    "ac": [("f3db_mhz", "corner MHz", 1.6, 2.5), ("passband_dev_db", "passband dB", None, 0.5),
+    "ac": [("f3db_mhz", "corner MHz", 1.608, 2.487), ("passband_dev_db", "passband dB", None, 0.5),
            ("atten_10mhz_db", "10 MHz dB", 50, None), ("offset_mv", "offset mV", None, None)],
     "rin": [("rin_p_ohm", "r_in p Ohm", None, 400), ("rin_n_ohm", "r_in n Ohm", None, 400)],
     "swing": [("m6_margin_mv", "M6 mV", 0, None), ("m7_margin_mv", "M7 mV", 0, None), ("m9_margin_mv", "M9 mV", 0, None),
@@ -22,6 +23,7 @@ COLUMNS = {
     "stab": [("sensor_pm_deg", "sensor deg", 45, None), ("follower_pm_deg", "follower deg", 45, None),
              ("replica_pm_deg", "replica deg", 45, None)],
     "thd": [("thd_db", "THD dB", None, -40), ("fundamental_mvpp", "out mVpp", None, None)],
+    "psrr": [("worst_db", "ripple dB", None, -30), ("worst_mhz", "ripple at MHz", None, None)],
 }
 
 
@@ -94,12 +96,13 @@ def main(argv=None):
         "",
         "Each point is a process corner (ss, tt, ff) against a passive corner (rppd and cap_cmim both wcs, "
         "typical or bcs), at 1.08 or 1.32 V and -40 or 85 C. The point's name gives them in that order. "
-        "A figure marked with an asterisk misses its row: the specification's for the corner, passband, "
+        "A figure marked with an asterisk misses its row: the specification's for the corner (held 0.5% inside, "
+        "1.608 to 2.487 MHz), passband, "
         "stopband, input resistance, THD and phase margins, the project's own for the headroom "
         "(Vds - Vdsat of the follower's M6, M7, M9, MCG and MS over a full-scale tone at 2.4 MHz, and the least of "
         "the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c over full-scale tones at 1 and "
-        "2.4 MHz). The offset and the output amplitude of "
-        "the THD run are printed without a limit.",
+        "2.4 MHz), and the project's own for the worst ripple gain from vdd to out between 10 kHz and 20 MHz. "
+        "The offset, the output amplitude of the THD run and the ripple's frequency are printed without a limit.",
         "",
         table(results, args.bench),
         "",

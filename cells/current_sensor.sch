@@ -39,18 +39,20 @@ C {devices/lab_pin.sym} 1420 30 2 0 {name=l11 lab=t}
 C {devices/lab_pin.sym} 1420 0 2 0 {name=l12 lab=vdd}
 T {tail, 0.75 units from vbt at a quarter of vbp's density, so it stays
 saturated at 1.08 V} 1440 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPA l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPA l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 2 0 {name=l13 lab=t}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l14 lab=in}
 C {devices/lab_pin.sym} 2120 30 2 0 {name=l15 lab=vo}
-C {devices/lab_pin.sym} 2120 0 2 0 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 2120 0 2 0 {name=l16 lab=t}
 T {senses the input; W*L of 160 um2 for 0.25 mV of pair sigma; bulk on
-vdd keeps t above vo} 2140 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPB l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+t in an n-well of its own, so vdd reaches neither vcg nor the input
+through the well; W/L of 10 raises Vsg by what the body effect gave, so
+t stays 30 mV above vo plus Vdsat at every corner} 2140 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPB l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 2 0 {name=l17 lab=t}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l18 lab=vr}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l19 lab=dm}
-C {devices/lab_pin.sym} 20 400 2 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 20 400 2 0 {name=l20 lab=t}
 T {reference input on vcg, matches MPA} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNB l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 2 0 {name=l21 lab=dm}

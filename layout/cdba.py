@@ -14,10 +14,10 @@ DEVICES = {
     "xsensn.xm1": ("nmos", 80, 0.5, 16, "m von n"),
     "xsensp.xmt": ("pmos", 60, 4, 12, "xsensp.t vbt vdd"),
     "xsensn.xmt": ("pmos", 60, 4, 12, "xsensn.t vbt vdd"),
-    "xsensp.xmpa": ("pmos", 80, 2, 16, "vop p xsensp.t"),
-    "xsensp.xmpb": ("pmos", 80, 2, 16, "xsensp.dm vcg xsensp.t"),
-    "xsensn.xmpa": ("pmos", 80, 2, 16, "von n xsensn.t"),
-    "xsensn.xmpb": ("pmos", 80, 2, 16, "xsensn.dm vcg xsensn.t"),
+    "xsensp.xmpa": ("pmos", 40, 4, 8, "vop p xsensp.t"),
+    "xsensp.xmpb": ("pmos", 40, 4, 8, "xsensp.dm vcg xsensp.t"),
+    "xsensn.xmpa": ("pmos", 40, 4, 8, "von n xsensn.t"),
+    "xsensn.xmpb": ("pmos", 40, 4, 8, "xsensn.dm vcg xsensn.t"),
     "xsensp.xmna": ("nmos", 6, 6, 2, "vop xsensp.dm vss"),
     "xsensp.xmnb": ("nmos", 6, 6, 2, "xsensp.dm xsensp.dm vss"),
     "xsensn.xmna": ("nmos", 6, 6, 2, "von xsensn.dm vss"),
@@ -96,13 +96,15 @@ NMOS_ROWS = [
 ]
 ISOLATED_ROW = [("xfol.xm6", DEVICES["xfol.xm6"][3], False)]
 MCG_ROW = [("xfol.xmcg", DEVICES["xfol.xmcg"][3], False)]
+# p-channel rows with the net of their n-well; each sensor's input pair sits in a well of its own on its tail
 PMOS_ROWS = [
-    matched("xsub.xm4c", "xsub.xm5c") + matched("xsub.xm4", "xsub.xm5"),
-    matched("xsensp.xmpa", "xsensp.xmpb"),
-    matched("xsensn.xmpa", "xsensn.xmpb"),
-    matched("xsensp.xmt", "xsensn.xmt"),
-    matched("xfol.xm9", "xfol.xmp") + matched("xfol.xmb"),
+    (matched("xsub.xm4c", "xsub.xm5c") + matched("xsub.xm4", "xsub.xm5"), "vdd"),
+    (matched("xsensp.xmpa", "xsensp.xmpb"), "xsensp.t"),
+    (matched("xsensn.xmpa", "xsensn.xmpb"), "xsensn.t"),
+    (matched("xsensp.xmt", "xsensn.xmt"), "vdd"),
+    (matched("xfol.xm9", "xfol.xmp") + matched("xfol.xmb"), "vdd"),
 ]
+WELL_GAP = 2.5  # leaves 2 um between n-wells on different nets, where NW.b1 asks for 1.8
 
 # follower band offsets from the isolbox's p-well corner, chosen so that no track crosses another net's
 RESISTOR_Y = {"xsensp.xrc": 0.9, "xsensn.xrc": 4.9, "xsub.xrg": 8.4}
@@ -150,11 +152,10 @@ def track(net, y, x, layer="Metal2"):
 
 def place_row(units, x0, y0, kind, tie, ends=False):
     """Units side by side; source and drain tracks above, gate tracks below, ties below the row or at its ends."""
-    supply = "vss" if kind == "nmos" else "vdd"
-
+    # dummies sit on the row's own tie, since a dummy on vdd in a well held at t would forward-bias its junctions
     def device(name, dummy):
         pcell_name, w, l, fingers, nets = DEVICES[name]
-        return pcell_name, w / fingers, l, [supply] * 3 if dummy else nets.split()
+        return pcell_name, w / fingers, l, [tie] * 3 if dummy else nets.split()
 
     def span(name, fingers):
         return fingers * (DEVICES[name][2] + 0.38) + 0.3
@@ -251,10 +252,14 @@ x_end, top_y = place_row(MCG_ROW, x_mcg, y0 + MCG_Y, "pmos", DEVICES["xfol.xmcg"
 rect("NWell", x_mcg - 1, y0 + MCG_Y - 0.5, x_end + 1, top_y)
 y = y0 + w - RING + 4
 
-# p-channel rows under one n-well
-bottom, right = y, 0.0
-for units in PMOS_ROWS:
-    x_end, y = place_row(units, 0, y, "pmos", "vdd")
+# p-channel rows, one n-well for each run of rows on the same net
+bottom, right, well = y, 0.0, PMOS_ROWS[0][1]
+for units, net in PMOS_ROWS:
+    if net != well:
+        rect("NWell", -1, bottom - 0.5, right + 1, y)
+        y += WELL_GAP
+        bottom, right, well = y, 0.0, net
+    x_end, y = place_row(units, 0, y, "pmos", net)
     right = max(right, x_end)
 rect("NWell", -1, bottom - 0.5, right + 1, y)
 

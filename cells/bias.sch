@@ -386,17 +386,17 @@ C {devices/lab_pin.sym} 2080 5200 0 0 {name=l222 lab=vbt}
 C {devices/lab_pin.sym} 2120 5230 2 0 {name=l223 lab=tr}
 C {devices/lab_pin.sym} 2120 5200 2 0 {name=l224 lab=vdd}
 T {same as MT} 2140 5030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 5200 0 0 {name=MPAR l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 5200 0 0 {name=MPAR l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 5170 2 0 {name=l225 lab=tr}
 C {devices/lab_pin.sym} 2780 5200 0 0 {name=l226 lab=x}
 C {devices/lab_pin.sym} 2820 5230 2 0 {name=l227 lab=vor}
-C {devices/lab_pin.sym} 2820 5200 2 0 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 2820 5200 2 0 {name=l228 lab=tr}
 T {same as MPA} 2840 5030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5600 0 0 {name=MPBR l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5600 0 0 {name=MPBR l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 5570 2 0 {name=l229 lab=tr}
 C {devices/lab_pin.sym} -20 5600 0 0 {name=l230 lab=vcgr}
 C {devices/lab_pin.sym} 20 5630 2 0 {name=l231 lab=dmr}
-C {devices/lab_pin.sym} 20 5600 2 0 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 20 5600 2 0 {name=l232 lab=tr}
 T {same as MPB, its gate vcgr joins vcg in cumlad so that the loop can be
 opened} 40 5430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 5600 0 0 {name=MNBR l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -31,14 +31,14 @@ xr45 w4 p5 vss rppd w=2u l=139.02u b=0 m=1
 xr54 out n4 vss rppd w=2u l=154.5u b=0 m=1
 xr5t out n5 vss rppd w=2u l=154.5u b=0 m=1
 
-* z capacitors, top plate toward z, sized by model/centre.py from the block bench at tt and scaled once
-* against the transistors' corner at tt, for 1.976 MHz: the geometric middle of the crossing grid's spread
-* no series resistor: the follower's gain rises by about 1% toward 2 MHz, which already gives the lead
-xc1 z1 vss cap_cmim w=60.65u l=60.65u m=1
-xc2 z2 vss cap_cmim w=85.00u l=85.00u m=1
-xc3 z3 vss cap_cmim w=84.53u l=84.53u m=1
-xc4 z4 vss cap_cmim w=69.39u l=69.39u m=1
-xc5 z5 vss cap_cmim w=40.66u l=40.66u m=1
+* z capacitors, top plate toward z, sized by model/centre.py from the block bench at tt and scaled against the
+* transistors' corner on the extraction, for 1.981 MHz at tt: the geometric middle of the crossing grid's spread
+* no series resistor: the follower's gain rises by about 2% toward 2 MHz, which already gives the lead
+xc1 z1 vss cap_cmim w=60.86u l=60.86u m=1
+xc2 z2 vss cap_cmim w=85.28u l=85.28u m=1
+xc3 z3 vss cap_cmim w=84.81u l=84.81u m=1
+xc4 z4 vss cap_cmim w=69.63u l=69.63u m=1
+xc5 z5 vss cap_cmim w=40.81u l=40.81u m=1
 
 * estimated wire loads: w runs to two inputs, about 150 um of Metal2
 cwire_w1 w1 vss 20f

@@ -28,7 +28,7 @@ PAIRS = {
     "mirror M4 against M5": ("pmos", 24, 1.25, 12.4),
 }
 INPUT_PAIRS = {
-    "OTA inputs MPA against MPB": ("pmos", 80, 2, 1.0),
+    "OTA inputs MPA against MPB": ("pmos", 40, 4, 1.0),
     "OTA loads MNA against MNB": ("nmos", 6, 6, 11.4 / 24.3),
 }
 # the bias cell's replica OTA and error amplifier move every input together; the error amplifier's pair

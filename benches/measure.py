@@ -76,8 +76,11 @@ def thd_figures(time, value, frequency, periods=4, start=None, harmonics=10, poi
     """THD over whole periods ending at the last sample: harmonics 2 to harmonics against the fundamental."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise BadInput("time must rise")
+    # steps under the file's 11 digits repeat a time stamp near the clock's edges; the last sample of each stands
+    last = np.append(np.diff(time) > 0, True)
+    time, value = time[last], value[last]
     span = periods / frequency
     begin = time[-1] - span if start is None else start
     slack = 1e-6 * span

@@ -200,3 +200,49 @@ The proposal replaced the flipped voltage follower by a folded one whose PMOS co
      - minor
      - None: a stretch row.
      - noise row (stretch), CI run.
+
+Review of the supply-independent bias
+-------------------------------------
+
+The proposal kept the constant-gm law of the beta multiplier and cascoded its NMOS pair (MNAc and MNBc on a new line vbc) and the tail copy MNT, with MIM decoupling of the PMOS lines to vdd and of the NMOS lines to vss, so that the unit current stays within 2% from 1.08 to 1.32 V at nine process and temperature points. One reviewer ran the scratch netlists with the supply swept at those points. The reviewer held the diagnosis, the cascodes' Vds at ff, 85 C, 1.32 V, the room for MNT's cascode under vbt, the power (about 17 uW more), the mismatch of the new devices, the sinks' line vbs (-38 to -53 dB of ripple) and MIMs to vdd on vbp, vbt and vcp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test and present result
+   * - 1. vbp has the least room when hot: 0.267 V at ss, 85 C, bcs passives, 1.08 V, against about 0.39 V for a cascoded stack. vbp also feeds the follower's MB, the bus switch and the cell's own sources.
+     - serious
+     - The core has its own wide mirror, MPCD and MPCM at 80u/8u on a line vbm, cascoded on vbp. vbp is made as before by MPD from a copy of MNA, so every source on vbp keeps its ratio.
+     - The vbp branch's copy is still 179 mV below its Vdsat at ss, bcs, 85 C, 1.08 V, where the unit current rises 4.8% over the supply (Design failures, Unit current against the supply).
+   * - 2. A low-density diode gives vbc no valid level.
+     - serious
+     - vbc comes from a diode of the cascodes' density over a 15 kOhm rppd carrying I_B/2, so its drop follows the copies' Vdsat. MNBc runs at a quarter of MNAc's density.
+     - unit current within 0.6 to 1.4% over the supply at eight of the nine points.
+   * - 3. The cascodes add a state with no current (vbc at 0 V).
+     - serious
+     - MPSTC lifts vbc from the start-up branch, whose sensor now watches vbp, because vbm sagged while the PMOS cascodes were off and locked the cell at slow_cold with the 100 us ramp.
+     - startup row at every named corner with both ramps, CI run.
+   * - 4. vcg carries the ripple into the ten sensors' MPB, whose n-well on vdd couples about 2.9 pF; a MIM on vcg would need about 180 pF, and the replica loop loses its margin beyond about 15 pF.
+     - serious
+     - The sensors' pairs and the replica's pair sit on their own n-wells tied to their tails. vcg's own capacitor went from 4 to 1.35 pF.
+     - supply_ripple row, CI run (listed in signoff/pending).
+   * - 5. There is no room for a cascode under vcp (0.318 V at ss, 85 C, bcs).
+     - moderate
+     - MNV stays uncascoded at L = 4 um, re-cut to 38 um for vcp's old level.
+     - mirror headroom row, CI run; ``make crossings``.
+   * - 6. The tails still rise about 2% with ideal cascodes, because their own Vsd follows vdd.
+     - minor
+     - None in the bias cell: the tail is the CDBA's.
+     - tails 1.2 to 1.8% over the supply; ``make budget`` prints D's spread.
+   * - 7. The unit current falls 7 to 10% with MNB's drain at 0.30 V.
+     - minor
+     - RB from 44 to 42.5 um and MNT to 11 um restore the unit current and the tails of the old cell at tt, 27 C, 1.2 V.
+     - ac corner at tt moved by 0.5 kHz.
+   * - 8. vbc and the cascodes' midpoints float with en low.
+     - minor
+     - Off switches on vbm, vbc and every cascode midpoint.
+     - startup bench with en low (CDBA supply current under 0.9 uA at tt); the sleep row of the project's own is not built yet.

@@ -188,3 +188,28 @@ The output noise from 10 kHz to 2 MHz is 270.9 uVrms at tt and 320.8 uVrms at fa
 These were single-corner runs on a copy of this revision, schematic only (noise at the five corners, the other rows at the corners named above); the crossing grid, the budget, the rin, function and model rows and the planted faults were not run on them. Attempt 1 meets the stretch row but is not built into this revision: it takes two more rppd into every drawn CDBA, and it leaves the n path 3 mV from triode at the crest at fast_hot, where no row judges the n path's headroom yet. The row stays missed at 320.8 uVrms and is listed in signoff/pending.
 
 The THD stretch row (-46 dB) has been met since the regulated-cascode sensor, at -54.0 dB worst (fast_hot) and -54.0 dB over the crossing grid, so no attempt was made on it.
+
+Unit current against the supply
+-------------------------------
+
+The beta multiplier's unit current rose 11.2% from 1.08 to 1.32 V at tt, 27 C, and the CDBAs' tail copies 19%, because the drains of the core's NMOS pair and of every copy followed vdd. On the extraction the corner then left its row at both ends of the crossing grid: 1.5973 MHz at ff, wcs, 1.32 V, 85 C and 2.5152 MHz at ss, bcs, 1.08 V, -40 C, a spread of 1.575 that no centring can fit into the window's 1.5625. A scratch run that held MNB's drain at a fixed level left a rise of 0.43%, and a longer MNB (L = 8 um) alone still gave 7.8%.
+
+The bias cell now cascodes its core and its copies (Design review, Review of the supply-independent bias). Three steps were run with the supply swept at ss, 85 C, the point with the least room under vbp.
+
+1. MNA as a plain diode and cascodes on the copies only: the unit current rose 4.0% there.
+2. MNA on a low-voltage cascode as well, so that MNA and its copies sit at the same Vds: 2.04%.
+3. As 2, with RB at 42.5 um so that the unit current at tt, 27 C, 1.2 V is that of the old cell: 2.65%, and 4.8% with bcs passives.
+
+Step 3 is built. At the other eight process and temperature points the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V and the tails 1.2 to 1.8%, where their own Vsd follows vdd. At ss, 85 C and 1.08 V the vbp branch's cascode is 179 mV below its Vdsat, because vbp keeps its old density for the CDBAs' sources, so the 2% aim is missed at that point alone. The corner at the grid's two ends moved to 1.6066 and 2.4818 MHz with the old input sensors.
+
+Supply ripple
+-------------
+
+A ripple on vdd, with en on the same rail, reached out at -10.5 dB at 2.0 MHz at tt on the extraction (psrr bench). With the bias cell on a quiet supply the CDBAs alone gave -11.6 dB with their bias lines following vdd. The ripple entered through vcg, through the sensors' PMOS pairs, whose n-well on vdd couples about 2.9 pF into each pair and modulates its threshold, and through the follower. Four attempts were run at tt on the extraction, the whole filter unless named.
+
+1. The sensors' pairs on their tail t, at the old 80u/2u: -16.8 dB, but t fell 78 mV with the body effect gone and MPA was 5 mV into triode at tt and 22 mV at slow_hot. At 40u/4u (the same gate area, so the same matching) MPA keeps 31 to 43 mV at every corner and the whole gives -16.1 dB at tt and -15.6 dB at fast_hot. At 20u/8u t reached 0.94 V at slow_hot, which took MT out of saturation. The 40u/4u pair is built.
+2. The follower's M9 at 140u/4u and its diode MP at 4.65u/4u, to hold M9's gate on vdd: -18.3 dB, but the follower's rise toward 2 MHz vanished (alpha at 2 MHz 1.009 against 1.019), the passband deviation reached 0.39 dB at tt and the corner 2.4884 MHz at fast_cold. A capacitor of 4 or 8 pF from M9's gate to vdd added 0 to 1.5 dB more. Not built.
+3. A capacitor of 0.5 to 2 pF from the mirror's node m to vdd: the whole was 0.3 to 1.3 dB worse than without it. Not built.
+4. The cascoded bias cell of the previous section with the old sensors: -11.1 dB. With attempt 1 and the replica's pair at 40u/4u on its own tail, as the sensors': -20.3 dB at 2.1 MHz at tt.
+
+Runs with one path rippled at a time and ideal bias lines name what remains: the subtractor's mirror (-22 dB at 1 MHz and -17.6 dB at 20 MHz), whose node m must follow vdd and so charges its capacitance to vss into z, the follower through M9, whose gate holds to vdd only by the ratio of its gate capacitance to Cgd9 (-17.4 dB at 1.6 MHz), and vcg (an ideal vcg at the CDBAs moves the whole from -15.7 to -22.0 dB at 2 MHz). The sensors now pass -35 dB or less. The row stays listed in signoff/pending with its best figure.

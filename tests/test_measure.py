@@ -45,6 +45,19 @@ def test_thd_of_known_harmonics():
     assert figures["fundamental_mvpp"] == pytest.approx(150.0, rel=1e-3)
 
 
+def test_thd_takes_repeated_time_stamps_and_refuses_falling_time():
+    f = 200e3
+    time = np.linspace(0, 30e-6, 30001)
+    wave = 0.075 * np.sin(2 * math.pi * f * time)
+    repeated = np.insert(time, 20000, time[20000])
+    figures = measure.thd_figures(repeated, np.insert(wave, 20000, wave[20000]), f)
+    assert figures["fundamental_mvpp"] == pytest.approx(150.0, rel=1e-3)
+    falling = time.copy()
+    falling[20000] = falling[19990]
+    with pytest.raises(measure.BadInput):
+        measure.thd_figures(falling, wave, f)
+
+
 def test_thd_needs_four_whole_periods():
     time = np.linspace(0, 15e-6, 1000)
     with pytest.raises(measure.BadInput):

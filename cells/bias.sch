@@ -340,23 +340,22 @@ C {devices/lab_pin.sym} 2800 4370 3 0 {name=l197 lab=vbt}
 C {devices/lab_pin.sym} 2800 4430 1 0 {name=l198 lab=vdd}
 T {vbt decoupling to vdd, 1.35 pF} 2840 4230 0 0 0.2 0.2 {}
 T {cascode line} 0 4690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 4800 0 0 {name=MPV l=2.5u w=28u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 4800 0 0 {name=MPV l=2.5u w=19u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 4770 2 0 {name=l199 lab=vdd}
 C {devices/lab_pin.sym} 680 4800 0 0 {name=l200 lab=vcp}
 C {devices/lab_pin.sym} 720 4830 2 0 {name=l201 lab=vcp}
 C {devices/lab_pin.sym} 720 4800 2 0 {name=l202 lab=vdd}
 T {Vsg of a long PMOS at moderate density, less M4c's Vsg, sets M4's Vsd;
-28 um with MNV at 47 um: at this density M4's Vsd grows less with heat
-than at 19 um, which moves about 30 mV from M4 to M5c at ss, 85 C, 1.08 V
-(the supply-independent current is highest there) for about 10 mV of M4's
-at ff, -40 C} 740 4630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4800 0 0 {name=MNV l=4u w=47u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+19 um, since M4c and M5c at 120 um have a lower Vsg that would lift M4's
+Vsd and take room from z; it follows Vdsat4 closely enough to keep M4,
+M4c and M5c saturated with a full-scale tone} 740 4630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4800 0 0 {name=MNV l=4u w=38u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 4770 2 0 {name=l203 lab=vcp}
 C {devices/lab_pin.sym} 1380 4800 0 0 {name=l204 lab=vbn}
 C {devices/lab_pin.sym} 1420 4830 2 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 1420 4800 2 0 {name=l206 lab=vss}
 T {I_B into MPV, uncascoded since vcp leaves no room at 85 C; L of 4 um keeps its
-own supply dependence small; its width sets MPV's density (see MPV)} 1440 4630 0 0 0.2 0.2 {}
+own supply dependence small, and 38 um holds vcp at the first cut's level} 1440 4630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 4800 0 0 {name=CCP model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 4770 3 0 {name=l207 lab=vcp}
 C {devices/lab_pin.sym} 2100 4830 1 0 {name=l208 lab=vdd}

@@ -10,11 +10,11 @@ Block diagram
 
 ::
 
-                vbp, vcp, vcg, vbs, vbt, off   (bias cell: beta multiplier on rppd, start-up, enable, vcg loop)
+                vbp, vcp, vcg, vbs, vbt, off   (bias cell: cascoded beta multiplier on rppd, start-up, enable, vcg loop)
             bus switch
      iin ->---/ --- p1 CDBA1 w1 -> p2 CDBA2 w2 -> p3 CDBA3 w3 -> p4 CDBA4 w4 -> p5 CDBA5 w5 -> out
                     n1 <- w1, w2   n2 <- w3       n3 <- w4       n4 <- w5       n5 <- w5
-                    z1 5.53 pF     z2 10.85 pF    z3 10.73 pF    z4 7.23 pF     z5 2.49 pF
+                    z1 5.57 pF     z2 10.92 pF    z3 10.80 pF    z4 7.28 pF     z5 2.50 pF
 
 Every arrow between a w and a p or n input is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm, and each z capacitor is scaled by the same factor, so every w swings within vref +- 80 mV at full scale.
 

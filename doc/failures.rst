@@ -176,6 +176,12 @@ Attempt 3 is built. The swing bench now runs its full-scale tone at 1 MHz as wel
 
 Over the crossing grid (``make crossings``) the mirror misses at one point: M5c is 10.6 mV into triode at ss, bcs passives, 1.08 V, 85 C, where the bias law's currents are about 23% above those at wcs. That takes 28 mV from the room under M5c and raises z by 15 mV, so the named corner slow_hot, with wcs passives, keeps 18 mV while this point does not. A fourth attempt lowered the sinks' current by 15% (MSD in the bias cell from 40 to 47 um) and re-cut MPV to 22 um, which lowers M5's Vdsat and gives z 16 mV more room under M5c. The mirror then kept 5.3 mV at that point, and the noise at fast_hot fell to 302.9 uVrms. But the mirror's pole moved against RG's zero, the passband deviation at tt rose to 0.12 dB and the corner over the grid spread 1.5665 times (1.601 to 2.508 MHz), wider than the 1.5625 that the corner row allows. RG at 130 um brought the grid to 1.601 to 2.500 MHz, with no room at either end and 0.22 dB of passband deviation, and the sensor loop's phase margin at slow_cold fell to 47.2 degrees. Attempt 4 is not built, and the grid point stays listed in signoff/pending with its best figure from the built design, -10.6 mV.
 
+The cascoded bias cell (Unit current against the supply) made this worse. The old cell's unit current fell about 12% from 1.2 to 1.08 V, which gave the stack its room at the low supply; the new one holds its current there. ``make crossings`` on revision 02028a8 found M5c 35.4 mV into triode at ss, bcs passives, 1.08 V, 85 C and 12.4 mV at ss, typical passives, 1.08 V, 85 C, while slow_hot kept 3.8 mV. At rest M4c had 165 mV to spare at the first point, where M5c had 33 mV, and M4 was the limit at ff, -40 C (35 mV at rest, 8.8 mV with the tone).
+
+5. MPV, the diode that sets vcp, at 28 um with MNV at 47 um, a lower density whose Vsg grows less with heat, to move room from M4 to M5c when hot. ``make crossings`` on revision 5e85624 gave -15.3 mV at ss, bcs, 1.08 V, 85 C and 6.6 mV at ss, typical, but M4 lost its room at ff, 1.08 V: -5.5 mV at ff, wcs, 85 C (the named corner fast_hot), -5.5 mV at ff, typical, 85 C, and -1.2 to -1.8 mV at three more points. Single runs at ff, 1.08 V, 85 C had not been made before the grid. Attempt 5 was taken out again.
+
+The row stays listed with -35.4 mV, the built design's figure over the grid.
+
 Output noise, stretch row
 -------------------------
 
@@ -213,3 +219,21 @@ A ripple on vdd, with en on the same rail, reached out at -10.5 dB at 2.0 MHz at
 4. The cascoded bias cell of the previous section with the old sensors: -11.1 dB. With attempt 1 and the replica's pair at 40u/4u on its own tail, as the sensors': -20.3 dB at 2.1 MHz at tt.
 
 Runs with one path rippled at a time and ideal bias lines name what remains: the subtractor's mirror (-22 dB at 1 MHz and -17.6 dB at 20 MHz), whose node m must follow vdd and so charges its capacitance to vss into z, the follower through M9, whose gate holds to vdd only by the ratio of its gate capacitance to Cgd9 (-17.4 dB at 1.6 MHz), and vcg (an ideal vcg at the CDBAs moves the whole from -15.7 to -22.0 dB at 2 MHz). The sensors now pass -35 dB or less. The row stays listed in signoff/pending with its best figure.
+
+Corner over the range on the extraction
+---------------------------------------
+
+The corner's row is 1.6 to 2.5 MHz, and over the crossing grid the design aims to hold it 0.5% inside, 1.608 to 2.487 MHz, a spread of 1.5466. The cascoded bias brought the grid's two ends to 1.6066 and 2.4818 MHz (1.5448) with the old input sensors. The sensors' pairs on their tails (Supply ripple, attempt 1) widened it again. Runs of the ac bench at the two ends (ff, wcs, 1.32 V, 85 C and ss, bcs, 1.08 V, -40 C), each with the pairs of the sensors and the replica changed in the extraction and the schematic netlists alike, gave these spreads.
+
+==================================== ========== ========== ======== ===================
+sensors' and replica's pair          low end    high end   spread   worst ripple at tt
+==================================== ========== ========== ======== ===================
+80u/2u, body on vdd                  1.6064     2.4812     1.5446   -11.6 dB
+80u/2u, body on the tail             1.5992     2.4757     1.5481   MPA in triode
+56u/3u, body on the tail             1.6085     2.4936     1.5503
+40u/4u, body on the tail (built)     1.6155     2.5115     1.5546   -20.3 dB
+160u/4u, body on the tail            1.6154     2.5131     1.5557
+40u/4u, tail MT at 120u/8u           1.6160     2.5123     1.5547   -20.4 dB
+==================================== ========== ========== ======== ===================
+
+The body on the tail costs about 0.2% and the longer pair about 0.4% more. It is the length, not the lower gain (160u/4u spreads as much as 40u/4u) nor the tail's output resistance (MT at 120u/8u). The built design keeps the rejection, and the capacitors were re-centred between the grid's ends, which leaves 0.3% at either end of the row instead of 0.5%. The aim stays listed in signoff/pending with its figure.

@@ -12,9 +12,9 @@ all: netlist model
 
 netlist: $(netlists) build/netlist/cdba.spice
 
-# the drawn cdba's schematic: its three leaves without their estimated wire loads, then cdba itself
+# the drawn cdba's schematic: its three leaves, then cdba itself
 build/netlist/cdba.spice: $(addprefix build/netlist/,current_sensor.spice subtractor.spice follower.spice) cells/cdba.spice
-	grep -hv '^C_wire' $^ > $@
+	cat $^ > $@
 
 model: $(osdi)
 

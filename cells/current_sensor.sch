@@ -84,17 +84,3 @@ C {devices/lab_pin.sym} 680 800 0 0 {name=l34 lab=off}
 C {devices/lab_pin.sym} 720 830 2 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 720 800 2 0 {name=l36 lab=vss}
 T {holds vo low while off, so M1 carries nothing} 740 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 800 0 0 {name=C_wire_vo m=1 value=150f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 770 3 0 {name=l37 lab=vo}
-C {devices/lab_pin.sym} 1400 830 1 0 {name=l38 lab=vss}
-C {devices/capa.sym} 2100 800 0 0 {name=C_wire_in m=1 value=250f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 770 3 0 {name=l39 lab=in}
-C {devices/lab_pin.sym} 2100 830 1 0 {name=l40 lab=vss}
-T {estimated wire loads} 2140 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 800 0 0 {name=C_wire_dm m=1 value=110f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 770 3 0 {name=lw0a lab=dm}
-C {devices/lab_pin.sym} 2400 830 1 0 {name=lw0b lab=vss}
-C {devices/capa.sym} 2700 800 0 0 {name=C_wire_t m=1 value=110f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 770 3 0 {name=lw1a lab=t}
-C {devices/lab_pin.sym} 2700 830 1 0 {name=lw1b lab=vss}
-T {wire loads estimated from the first extraction of the drawn cdba} 2400 700 0 0 0.2 0.2 {}

@@ -89,24 +89,8 @@ C {sg13g2_pr/cap_cmim.sym} 300 650 0 0 {name=CX model=cap_cmim w=18e-6 l=18e-6 m
 C {devices/lab_pin.sym} 300 620 0 0 {name=l47 lab=x}
 C {devices/lab_pin.sym} 300 680 0 0 {name=l48 lab=f}
 T {carries the sampling kick from x straight to M7's gate; without it x collapses at the kick} 340 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 650 0 0 {name=C_wire_f m=1 value=110f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 620 0 0 {name=l49 lab=f}
-C {devices/lab_pin.sym} 600 680 0 0 {name=l50 lab=vss}
-C {devices/capa.sym} 900 650 0 0 {name=C_wire_x m=1 value=145f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 620 0 0 {name=l51 lab=x}
-C {devices/lab_pin.sym} 900 680 0 0 {name=l52 lab=vss}
-C {devices/capa.sym} 1200 650 0 0 {name=C_wire_w m=1 value=125f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 620 0 0 {name=l53 lab=w}
-C {devices/lab_pin.sym} 1200 680 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/isolbox.sym} 0 900 0 0 {name=D1 model=isolbox l=30u w=12u spiceprefix=X}
 C {devices/lab_pin.sym} 0 840 0 0 {name=l55 lab=w}
 C {devices/lab_pin.sym} 0 900 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 0 960 0 0 {name=l57 lab=vss}
 T {isolated p-well around M6, its deep n-well on vdd} 40 870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 650 0 0 {name=C_wire_vp m=1 value=200f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 620 3 0 {name=lw0a lab=vp}
-C {devices/lab_pin.sym} 1500 680 1 0 {name=lw0b lab=vss}
-C {devices/capa.sym} 1800 650 0 0 {name=C_wire_bn m=1 value=105f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 620 3 0 {name=lw1a lab=bn}
-C {devices/lab_pin.sym} 1800 680 1 0 {name=lw1b lab=vss}
-T {wire loads estimated from the first extraction of the drawn cdba} 1500 550 0 0 0.2 0.2 {}

@@ -46,20 +46,3 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l16 lab=vcp}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l17 lab=z}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l18 lab=vdd}
 T {matches M4c} 40 230 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 400 0 0 {name=C_wire_m m=1 value=165f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 370 3 0 {name=l19 lab=m}
-C {devices/lab_pin.sym} 700 430 1 0 {name=l20 lab=vss}
-C {devices/capa.sym} 1400 400 0 0 {name=C_wire_z m=1 value=170f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 370 3 0 {name=l21 lab=z}
-C {devices/lab_pin.sym} 1400 430 1 0 {name=l22 lab=vss}
-T {estimated wire loads} 1440 230 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 400 0 0 {name=C_wire_d4 m=1 value=65f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 370 3 0 {name=lw0a lab=d4}
-C {devices/lab_pin.sym} 1700 430 1 0 {name=lw0b lab=vss}
-C {devices/capa.sym} 2000 400 0 0 {name=C_wire_d5 m=1 value=65f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 370 3 0 {name=lw1a lab=d5}
-C {devices/lab_pin.sym} 2000 430 1 0 {name=lw1b lab=vss}
-C {devices/capa.sym} 2300 400 0 0 {name=C_wire_g m=1 value=45f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 370 3 0 {name=lw2a lab=g}
-C {devices/lab_pin.sym} 2300 430 1 0 {name=lw2b lab=vss}
-T {wire loads estimated from the first extraction of the drawn cdba} 1700 300 0 0 0.2 0.2 {}

@@ -76,6 +76,7 @@ Bench faults
 - ngspice repeats a time point at some breakpoints of a sine source, and the THD measurement refuses a time axis that does not rise. The linearity sweep drops the repeated points before it measures.
 - Once the block bench printed the model's extra figures, signoff sim shortened its summary line to '... and 1 more', and ``make budget`` stopped at the first point on an unreadable figure. The grid scripts now read the whole set from the run's logs when the line is shortened, and check it against the names that the line shows.
 - The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.
+- In the full signoff run of revision 7bd0056 the build of one planted fault's copy stopped in the kit's pycell library with "No such file or directory: '/tmp/via_stack_code_pre.py'", and a fault whose build fails is no catch. The library writes each preprocessed module under a fixed name in the temporary folder and removes it after loading, so two layout builds side by side (signoff builds its fault copies in parallel) remove each other's file. Every KLayout call of the layout makefile now has a temporary folder of its own, and the faults, run again alone on the same revision, were all caught (3 of 3).
 
 Corner over the crossing grid
 -----------------------------

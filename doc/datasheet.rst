@@ -27,10 +27,10 @@ input sensor   regulated cascode: a sink MS carries the bias current, the common
                current to its drain, and a PMOS-input amplifier holds the input at vcg's level through M1's gate
 subtractor     cascoded PMOS mirror that takes the n sensor's current back out of z, so z integrates i_p - i_n
 follower       folded flipped voltage follower from z to w, its common gate bootstrapped from w and its input
-               device in an isolated p-well with its body on w (gain 1.002 to 1.006 over the range)
+               device in an isolated p-well with its body on w (gain 1.002 to 1.007 over the range)
 ============== ================================================================================================
 
-The bias cell holds vcg, through a replica input stage and an error amplifier, where the replica's input sits at the vref pin, so the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.4 mV of vref at the five corners (S) and the pin carries only a gate's current.
+The bias cell holds vcg, through a replica input stage and an error amplifier, where the replica's input sits at the vref pin, so the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.35 mV of vref at the five corners (X) and the pin carries only a gate's current.
 
 Pins
 ----
@@ -69,14 +69,11 @@ Electrical characteristics
 
 Each row gives the least, typical and greatest figure over the five named corners, and the range over the crossing grid. The five corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs) and fast_hot (ff, 1.08 V, 85 C, wcs). The crossing grid is 36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and at -40 and 85 C.
 
-Sources are named as follows.
+Every transistor figure is from the drawn CDBA: the project's own extraction of its layout (``make own-extract``, one device for each schematic device, 283 wiring capacitors, 2216.9 fF) stands in all five instances in every bench, with the bias cell and the bus switch as schematics. Sources are named as follows.
 
-- S: schematic, a full ``signoff run signoff/cumlad.toml`` on revision 4fc7fcb, which ended SIGNOFF PASS with 27 of 27 rows and 3 of 3 planted faults (build/signoff/cumlad/spec/values.csv). Its figures agree with the README's, which are from the CI run of 912100f, the same circuit.
-- X: extracted layout, ``make own-check`` on the same revision: the rows whose benches take the whole CDBA, with the project's own extraction of the drawn CDBA in all five instances (build/signoff/cumlad-extracted/spec/values.csv).
-- G: schematic over the crossing grid, ``make crossings`` on revision 3f80520, whose circuit and the benches that the grid runs are those of 4fc7fcb (Crossings).
-- M: the Verilog-A model, fed at each corner from the block bench on the same netlist as the row's source.
-
-The CI run that ``bash .ci/run`` made on a clean clone of revision 00a7887 (green in 14 minutes) gave the figures of runs S and X to the digits shown, except the least sensor M1 headroom, 16.4 mV at fast_hot against 16.5.
+- X: the full ``signoff run signoff/cumlad.toml`` on revision 7bd0056 (build/signoff/cumlad/spec/values.csv). Its rows met 27 of 28; the supply ripple row of the project's own missed at every corner and is listed in signoff/pending. Its planted faults did not all build, because the kit's pycell library raced between two layout builds (Design failures, Bench faults); run again alone with that mended, all 3 were caught. signoff's table words each row 'on the schematic'; each bench's netlist in that run holds 'cdba, extracted by the project' in cdba's place.
+- G: ``make crossings`` on revision be492c5, on the same extraction (Crossings).
+- M: the Verilog-A model, fed at each corner from the block bench on the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -91,267 +88,216 @@ The CI run that ``bash .ci/run`` made on a clean clone of revision 00a7887 (gree
      - source
    * - -3 dB corner (MHz)
      - 1.6 to 2.5
-     - 1.612 (fast_hot)
-     - 1.975
-     - 2.447 (fast_cold)
-     - 1.601 to 2.497
-     - S, G
-   * -
-     -
-     - 1.611 (fast_hot)
-     - 1.978
-     - 2.453 (fast_cold)
-     -
-     - X
+     - 1.610 (fast_hot)
+     - 1.982
+     - 2.477 (fast_cold)
+     - 1.605 to 2.493
+     - X, G
    * - -3 dB corner at tt (MHz)
      - 1.94 to 2.06
      -
-     - 1.975
-     -
-     -
-     - S
-   * -
-     -
-     -
-     - 1.978
+     - 1.982
      -
      -
      - X
    * - passband deviation from a Butterworth at the measured corner, to 0.8 of it (dB)
      - at most 0.5
-     - 0.039 (tt)
-     - 0.039
-     - 0.059 (slow_hot)
-     - 0.032 to 0.159
-     - S, G
-   * -
-     -
-     - 0.128 (slow_cold)
-     - 0.143
-     - 0.163 (fast_hot)
-     -
-     - X
+     - 0.036 (fast_hot)
+     - 0.078
+     - 0.146 (fast_cold)
+     - 0.034 to 0.159
+     - X, G
    * - attenuation at 10 MHz (dB)
      - at least 50
-     - 62.0 (fast_cold)
-     - 72.0
-     - 82.2 (fast_hot)
-     - 60.7 to 83.4
-     - S, G
-   * -
-     -
-     - 61.0 (fast_cold)
-     - 70.3
-     - 79.5 (fast_hot)
-     -
-     - X
+     - 63.2 (fast_cold)
+     - 72.2
+     - 92.0 (slow_cold)
+     - 61.9 to 92.0
+     - X, G
    * - input resistance at p, 100 kHz (Ohm)
      - at most 400
-     - 34.8 (fast_cold)
-     - 43.9
-     - 62.2 (slow_hot)
-     - 33.2 to 62.2
-     - S, G
-   * -
-     -
-     - 34.7 (fast_cold)
-     - 43.8
-     - 62.3 (slow_hot)
-     -
-     - X
+     - 64.5 (fast_cold)
+     - 72.5
+     - 98.8 (fast_hot)
+     - 57.4 to 98.8
+     - X, G
    * - input resistance at n, 100 kHz (Ohm)
      - at most 400
-     - 20.0 (fast_cold)
-     - 25.2
-     - 38.4 (slow_hot)
-     - 20.0 to 38.4
-     - S, G
-   * -
-     -
-     - 4.7 (fast_cold)
-     - 9.4
-     - 21.7 (slow_hot)
-     -
-     - X
+     - 7.7 (fast_cold)
+     - 14.9
+     - 29.0 (slow_hot)
+     - 7.0 to 29.0
+     - X, G
    * - THD, 200 kHz, 150 mVpp at out, clocked load (dB)
      - at most -40 (stretch -46)
-     - -58.6 (tt)
-     - -58.6
-     - -55.6 (slow_cold)
-     - -60.9 to -55.6
-     - S, G
+     - -58.8 (slow_hot)
+     - -57.9
+     - -55.8 (slow_cold)
+     - -61.9 to -54.4
+     - X, G
    * -
      -
-     - -58.8 (tt)
-     - -58.8
-     - -54.5 (slow_cold)
+     - -58.3 (tt)
+     - -58.3
+     - -54.8 (slow_cold)
      -
-     - M from S
-   * -
-     -
-     - -58.6 (tt)
-     - -58.6
-     - -54.3 (slow_cold)
-     -
-     - M from X
+     - M
    * - transimpedance at 100 kHz from power-up (dB Ohm)
      - 78.5 to 81.5
      - 78.96 (fast_cold)
      - 79.98
      - 80.92 (slow_hot)
      -
-     - S
+     - X
    * - supply power at 1.2 V, 27 C (mW)
      - at most 1.6
      -
-     - 1.492
+     - 1.529
      -
      -
-     - S
+     - X
    * - output noise, 10 kHz to 2 MHz (uVrms)
      - stretch: at most 300
-     - 217.4 (fast_cold)
-     - 271.7
-     - 322.0 (fast_hot), missed
+     - 221.1 (fast_cold)
+     - 281.3
+     - 334.7 (fast_hot), missed
      -
-     - S, .noise
+     - X, .noise
+   * - supply ripple gain, vdd to out, 10 kHz to 20 MHz, worst (dB)
+     - at most -30
+     - -20.3 (tt)
+     - -20.3
+     - -15.3 (slow_hot), missed
+     - -21.7 to -11.4, missed
+     - X, G
    * - phase margin, input sensor with the bus (deg)
      - at least 45
-     - 48.1 (fast_cold)
-     - 53.7
-     - 58.1 (slow_hot)
-     - 47.9 to 58.5
-     - S, G
+     - 50.4 (fast_cold)
+     - 55.9
+     - 60.6 (slow_hot)
+     - 50.4 to 60.6
+     - X, G
    * - phase margin, follower with its loads (deg)
      - at least 45
-     - 57.3 (fast_cold)
-     - 60.3
-     - 64.9 (slow_hot)
-     - 56.4 to 64.9
-     - S, G
+     - 59.3 (fast_cold)
+     - 62.2
+     - 67.2 (slow_cold)
+     - 58.5 to 67.2
+     - X, G
    * - phase margin, vcg replica loop (deg)
      - at least 45
-     - 64.7 (fast_cold)
-     - 65.0
-     - 67.8 (slow_cold)
-     - 60.4 to 69.1
-     - S, G
+     - 68.5 (fast_cold)
+     - 69.4
+     - 72.0 (slow_cold)
+     - 64.2 to 72.4
+     - X, G
    * - follower M6 headroom, full scale at 2.4 MHz (mV)
      - at least 0
-     - 206.7 (fast_hot)
-     - 293.9
-     - 404.7 (slow_cold)
-     - 177.0 to 405.8
-     - S, G
+     - 209.2 (fast_hot)
+     - 293.4
+     - 407.1 (slow_cold)
+     - 176.8 to 407.1
+     - X, G
    * - follower M7 headroom (mV)
      - at least 0
-     - 23.8 (fast_hot)
-     - 48.9
-     - 78.9 (slow_cold)
-     - 23.2 to 81.5
-     - S, G
+     - 22.4 (fast_hot)
+     - 47.3
+     - 77.5 (slow_cold)
+     - 22.0 to 80.0
+     - X, G
    * - follower M9 headroom (mV)
      - at least 0
-     - 108.4 (slow_hot)
-     - 267.5
-     - 425.3 (fast_cold)
-     - 81.9 to 454.1
-     - S, G
+     - 97.2 (slow_hot)
+     - 265.7
+     - 431.7 (fast_cold)
+     - 67.9 to 460.2
+     - X, G
    * - follower MCG headroom (mV)
      - at least 0
-     - 31.9 (slow_hot)
-     - 56.8
-     - 70.1 (fast_cold)
-     - 30.4 to 74.1
-     - S, G
+     - 31.2 (slow_hot)
+     - 55.0
+     - 68.4 (fast_cold)
+     - 28.8 to 72.1
+     - X, G
    * - follower MS headroom (mV)
      - at least 0
-     - 130.5 (fast_hot)
-     - 257.1
-     - 374.1 (slow_cold)
-     - 126.8 to 384.8
-     - S, G
+     - 130.9 (fast_hot)
+     - 256.7
+     - 375.0 (slow_cold)
+     - 128.2 to 383.7
+     - X, G
    * - sensor M1 headroom, full scale at 1 and 2.4 MHz (mV)
      - at least 0
-     - 16.5 (fast_hot)
-     - 114.8
-     - 145.3 (slow_cold)
-     - 16.5 to 219.6
-     - S, G
+     - 19.5 (fast_hot)
+     - 115.2
+     - 141.4 (slow_cold)
+     - 19.5 to 217.4
+     - X, G
    * - sensor MS headroom (mV)
      - at least 0
-     - 50.5 (fast_hot)
-     - 82.8
-     - 128.9 (slow_cold)
-     - 31.2 to 128.9
-     - S, G
+     - 45.5 (slow_hot)
+     - 81.9
+     - 126.5 (slow_cold)
+     - 26.7 to 127.6
+     - X, G
    * - mirror headroom, least of M4, M4c, M5 and M5c (mV)
      - at least 0
-     - 14.2 (slow_cold)
-     - 22.6
-     - 24.3 (fast_cold)
-     - -10.6 to 42.7, missed
-     - S, G
+     - 3.8 (slow_hot)
+     - 21.2
+     - 21.9 (slow_cold)
+     - -35.4 to 40.2, missed
+     - X, G
    * - start-up, supply at 90% or en's edge to bias settled (us)
      - at most 10
-     - 1.47 (fast_cold, 1 us ramp)
-     - 1.79 (1 us ramp)
-     - 5.38 (slow_cold, 100 us ramp)
+     - 1.98 (fast_cold)
+     - 2.12
+     - 2.54 (slow_cold)
      -
-     - S
+     - X
    * - bus excursion from vref, power-up, disable and enable (mV)
      - at most 50
-     - 4.0 (fast_hot, 1 us ramp)
-     - 6.5
-     - 8.3 (fast_hot, 100 us ramp)
+     - 6.0 (fast_hot, 1 us ramp)
+     - 9.6
+     - 12.6 (fast_cold, 1 us ramp)
      -
-     - S
+     - X
    * - model's corner against the transistors' (%)
      - at most 3
-     - 0.10 (fast_cold)
-     - 0.19
-     - 0.71 (slow_hot)
-     -
-     - M against S
-   * -
-     -
-     - 0.14 (tt)
-     - 0.14
-     - 0.82 (slow_hot)
+     - 0.13 (tt)
+     - 0.13
+     - 0.61 (fast_hot)
      -
      - M against X
    * - model's own corner (MHz)
      - 1.6 to 2.5
-     - 1.623 (fast_hot)
-     - 1.979
-     - 2.444 (fast_cold)
+     - 1.620 (fast_hot)
+     - 1.985
+     - 2.470 (fast_cold)
      -
-     - M from S
-   * -
-     -
-     - 1.623 (fast_hot)
-     - 1.981
-     - 2.447 (fast_cold)
-     -
-     - M from X
+     - M
 
-The least and greatest figures are named with their corner. The headroom rows give Vds - Vdsat (Vsd - Vsdsat for the mirror's PMOS), the least over a full-scale tone in all five CDBAs: the follower's devices at 2.4 MHz, and the sensors and the mirror at 1 and 2.4 MHz. The grid runs the ac, rin, swing, stab and thd benches, and every one of its 36 points meets every row that it runs but one: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone (listed in signoff/pending). The headroom rows, the bus excursion and the model's own corner and THD are the project's own rows, and the others are the specification's. The offset of out from vref without mismatch is -0.36 to 1.50 mV over the five corners (S) and -0.97 to 2.30 mV over the grid.
+The least and greatest figures are named with their corner. The headroom rows give Vds - Vdsat (Vsd - Vsdsat for the mirror's PMOS), the least over a full-scale tone in all five CDBAs: the follower's devices at 2.4 MHz, and the sensors and the mirror at 1 and 2.4 MHz. The grid runs the ac, rin, swing, stab, thd and psrr benches. At its 36 points every row that it runs holds but two: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C (-35.4 mV, M5c in triode with a full-scale tone) and at ss, typical passives, 1.08 V, 85 C (-12.4 mV), and the supply ripple misses everywhere, worst at ss, bcs passives, 1.08 V, 85 C. The corner holds its row at every point, but not the 0.5% inside it (1.608 to 2.487 MHz) that the design aims at: it reaches 1.605 MHz at ff, wcs, 1.32 V, 85 C and 2.493 MHz at tt, bcs, 1.08 V, -40 C. Each miss is listed in signoff/pending. The headroom rows, the bus excursion, the supply ripple and the model's own corner and THD are the project's own rows, and the others are the specification's. The offset of out from vref without mismatch is -1.03 to 2.09 mV over the five corners (X) and -2.17 to 3.47 mV over the grid, and the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.35 mV of vref at the five corners (X).
+
+Supply ripple
+-------------
+
+The psrr bench puts a ripple on vdd, with en on the same rail, and reads it at out with the sampling switch held, from 10 kHz to 20 MHz. The gain is about -42 dB up to 100 kHz and peaks near the filter's corner, where the ladder's high Q carries what the CDBAs' z nodes pick up: -20.3 dB at 2.0 MHz at tt and -15.3 dB at 1.59 MHz at slow_hot (X). The row of the project's own, at most -30 dB, is missed at every corner and over the grid (worst -11.4 dB at ss, bcs passives, 1.08 V, 85 C); what remains comes through the subtractor's mirror node, the follower's M9 and vcg (Design failures, Supply ripple). A ripple above 2 MHz folds into the band at the ADC's 4 MHz sampling. A system that shares vdd with switching logic needs a quiet supply for the filter or a local filter on vdd.
+
+.. image:: datasheet_ripple.png
 
 Mismatch
 --------
 
-Thirty fixed-seed mismatch samples at slow_cold (ss, 1.08 V, -40 C, wcs passives), the corner that the specification names, run on the whole filter.
+Thirty fixed-seed mismatch samples at slow_cold (ss, 1.08 V, -40 C, wcs passives), the corner that the specification names, run on the whole filter with the extraction in all five instances (X).
 
 ============================================== =========== =============== =============== ======
 row                                            limit       least           greatest        source
 ============================================== =========== =============== =============== ======
--3 dB corner in every sample (MHz)             1.6 to 2.5  1.646           1.667           S
-                                                           1.647           1.670           X
-untrimmed offset of out from vref (mV)         +-20        -9.2            6.7             S
-                                                           -10.0           5.5             X
+-3 dB corner in every sample (MHz)             1.6 to 2.5  1.643           1.667           X
+untrimmed offset of out from vref (mV)         +-20        -7.5            13.0            X
 ============================================== =========== =============== =============== ======
 
-The error budget (Error budget) puts the offset at 14.1 mV for its systematic part plus 3.2 sigma, and the spread of the corner factor over the crossing grid at 1.021 against the 1.024 that the passives leave.
+The error budget (Error budget) puts the offset at 14.55 mV for its systematic part plus 3.2 sigma, and the spread of the corner factor D over the crossing grid at 1.0118 (``make budget`` on revision be492c5), where the corner's 0.5% margin inside its row needs 1.0135 or less.
 
 Start-up and enable
 -------------------
@@ -362,31 +308,31 @@ The bias cell's start-up circuit kicks the beta multiplier out of its zero state
 corner     supply ramp   supply to bias   enable to bias   start-up row   bus excursion
            (us)          settled (us)     settled (us)     (us)           (mV)
 ========== ============= ================ ================ ============== ================
-tt         1             1.66             1.79             1.79           6.5
-tt         100           3.87             1.79             3.87           6.5
-slow_cold  1             1.96             2.06             2.06           6.0
-slow_cold  100           5.38             2.06             5.38           6.0
-slow_hot   1             2.08             2.19             2.19           4.6
-slow_hot   100           4.33             2.19             4.33           4.6
-fast_cold  1             1.31             1.47             1.47           7.8
-fast_cold  100           3.57             1.47             3.57           7.8
-fast_hot   1             1.95             2.00             2.00           4.0
-fast_hot   100           2.97             2.00             2.97           8.3
+tt         1             1.88             2.12             2.12           9.6
+tt         100           0                2.12             2.12           9.6
+slow_cold  1             2.26             2.54             2.54           9.6
+slow_cold  100           0                2.54             2.54           9.6
+slow_hot   1             2.16             2.37             2.37           6.5
+slow_hot   100           1.47             2.37             2.37           6.5
+fast_cold  1             1.59             1.98             1.98           12.6
+fast_cold  100           0                1.98             1.98           12.6
+fast_hot   1             1.95             2.20             2.20           6.0
+fast_hot   100           0                2.20             2.20           8.3
 ========== ============= ================ ================ ============== ================
 
-Each time runs from the supply's 90% point or from en's rising edge to the moment that every bias current stays within 5% of its final value. The start-up row's limit is 10 us, and the bus excursion's (the largest distance of iin from vref through power-up, disable and enable, a row of the project's own) is 50 mV. The figures are from the startup bench of run S. The bench's bus carries no current, so the excursion is the filter's own disturbance of the bus.
+Each time runs from the supply's 90% point or from en's rising edge to the moment that every bias current stays within 5% of its final value; 0 means that every current was already within 5% at the 90% point, as the cascoded bias cell's currents no longer follow the supply. The start-up row's limit is 10 us, and the bus excursion's (the largest distance of iin from vref through power-up, disable and enable, a row of the project's own) is 50 mV. The figures are from the startup bench of run X. The bench's bus carries no current, so the excursion is the filter's own disturbance of the bus; with a bus current and en low nothing holds the bus yet (Not verified).
 
 .. image:: datasheet_startup.png
 
 Bus and ADC interface
 ---------------------
 
-iin is a virtual ground at vref. The bus may present up to 1 MOhm in parallel with 2 pF, and the input sensor's loop holds its phase margin with that source (at least 48.1 degrees over the five corners). While en is low the bus switch is open and iin floats with the bus. out sits at vref plus the filter's offset and drives the ADC's sampling switch directly. The hold capacitor's charge at each 4 MHz clock edge is carried by the follower, whose loop keeps at least 57.3 degrees of phase margin with that load, and the THD row is measured with the switch clocked.
+iin is a virtual ground at vref. The bus may present up to 1 MOhm in parallel with 2 pF, and the input sensor's loop holds its phase margin with that source (at least 50.4 degrees over the five corners and the grid). While en is low the bus switch is open and iin floats with the bus. out sits at vref plus the filter's offset and drives the ADC's sampling switch directly. The hold capacitor's charge at each 4 MHz clock edge is carried by the follower, whose loop keeps at least 58.5 degrees of phase margin with that load, and the THD row is measured with the switch clocked.
 
 Model
 -----
 
-model/cdba.va is the view for system simulation. Each CDBA is an inverting and a non-inverting current path into z, each behind an input resistance and inductance, and a follower from z to w behind its output impedance. The block bench (benches/block.sp) measures every parameter at the corner, on the netlist that the model stands for.
+model/cdba.va is the view for system simulation. Each CDBA is an inverting and a non-inverting current path into z, each behind an input resistance and inductance, and a follower from z to w behind its output impedance. The block bench (benches/block.sp) measures every parameter at the corner, on the extraction of the drawn CDBA that the model stands for.
 
 ================================== =========================================================================================================
 term                               from the block bench
@@ -405,31 +351,23 @@ rout, lout, rout_hf                output resistance, inductance, and the resist
 h2_out, clip_low_out, r_clip       the output's curvature against load current, the current that it can source, and the resistance beyond it
 ================================== =========================================================================================================
 
-The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.71% of the schematic filter's (S), where the limit is 3%; the extracted filter was not run on this circuit. At the THD row's point, with the clocked load, it is within 0.4 dB on the optimistic side and up to 1.7 dB pessimistic (-58.8 against -58.6 dB at tt). With the ADC's switch held closed and full scale it is within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, but it is 2.9 dB optimistic at 1 MHz at fast_hot and 5.5 to 8.3 dB optimistic at 2 MHz, where the transistors' followers add a second harmonic that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
+The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.61% of the extracted filter's (X), where the limit is 3%. At the THD row's point, with the clocked load, it gives -58.3 dB at tt against the transistors' -57.9 dB, and over the five corners it is within 0.5 dB on the optimistic side (fast_cold) and up to 3.5 dB pessimistic (slow_hot) (X). With the ADC's switch held closed and full scale it is within 1.7 dB of the extracted filter up to 500 kHz at tt and fast_hot, on the optimistic side, but it is optimistic by 1.4 dB at 1 MHz at tt and 3.6 dB at fast_hot, and by 6.4 and 10.1 dB at 2 MHz, where the transistors' followers add a second harmonic that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
 
-THD over amplitude and frequency (``make linearity``, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the schematic filter runs at full scale beside it at tt and fast_hot.
-
-
-The model stands in for each CDBA in the same ladder, passives and loads, with an ideal reference at vref's level in place of the bias cell. Over the five corners its corner is within 0.71% of the schematic filter's (S) and within 0.82% of the extracted filter's (X), where the limit is 3%. At the THD row's point, with the clocked load, it is within 0.4 dB on the optimistic side and up to 1.7 dB pessimistic (-58.8 against -58.6 dB at tt). With the ADC's switch held closed and full scale it is within 0.9 dB of the schematic filter up to 1 MHz at tt and within 0.7 dB up to 500 kHz at fast_hot, but it is 2.9 dB optimistic at 1 MHz at fast_hot and 5.5 to 8.3 dB optimistic at 2 MHz, where the transistors' followers add a second harmonic that it lacks (Linearity of the model, and Design failures, Model THD against the transistors).
-
-THD over amplitude and frequency (``make linearity`` on revision 4fc7fcb, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the schematic filter runs at full scale beside it at tt and fast_hot.
+THD over amplitude and frequency (``make linearity`` on revision be492c5, Linearity of the model) runs on the model with its parameters from the extracted CDBA, and the extracted filter runs at full scale beside it at tt and fast_hot.
 
 Linearity
 ---------
 
-The THD row is judged at 200 kHz, full scale, with the clocked load, where the schematic filter gives -58.6 dB at tt and -55.6 dB at worst (slow_cold). In-band THD at full scale rises with frequency, nearly all second harmonic, because each path's delay and each input's inductance move with the signal current. With the ADC's switch held closed the schematic filter gives these figures at full scale.
+The THD row is judged at 200 kHz, full scale, with the clocked load, where the extracted filter gives -57.9 dB at tt and -55.8 dB at worst (slow_cold). In-band THD at full scale rises with frequency, nearly all second harmonic, because each path's delay and each input's inductance move with the signal current. With the ADC's switch held closed the extracted filter gives these figures at full scale (``make linearity`` on revision be492c5).
 
 ========= ======== ======== ======== ========= ========
 corner    20 kHz   200 kHz  500 kHz  1 MHz     2 MHz
 ========= ======== ======== ======== ========= ========
-tt        -64.9    -59.9    -52.8    -47.1     -53.0
-fast_hot  -63.0    -58.2    -50.9    -47.5     -60.1
-slow_cold                            -43.5
-slow_hot                             -45.2
-fast_cold                            -48.3
+tt        -62.8    -58.7    -51.9    -46.2     -52.1
+fast_hot  -60.7    -57.0    -50.2    -47.0     -59.5
 ========= ======== ======== ======== ========= ========
 
-The rows for tt and fast_hot are from ``make linearity`` on revision 4fc7fcb, which gave the same figures as on 3f80520. The 1 MHz figures at the other three corners are from copies of the swing bench's deck of revision 3f80520 at those corners, with the tone at 1 MHz, 15 uApp, and the switch held closed, run directly with ngspice. Twice full scale is not run on the transistors. The model gives -42.0 dB at 1 MHz at tt there, and it is optimistic at that frequency.
+Twice full scale is not run on the transistors, and the other three corners are not run with the switch held.
 
 .. image:: datasheet_thd.png
 
@@ -442,15 +380,14 @@ Plots
 
 .. image:: cdba_layout.png
 
-The response, noise, start-up and THD plots are written by ``make datasheet`` from the tables of run S and of ``make linearity``, and the layout by ``make picture``.
+The response, noise, supply ripple, start-up and THD plots are written by ``make datasheet`` from the tables of run X and of ``make linearity``, and the layout by ``make picture``.
 
 Not verified
 ------------
 
 - No silicon has been measured. Every figure is a simulation with the kit's models.
-- Noise is an estimate from .noise on the enabled filter with the sampling switch held, over the stretch row's band of 10 kHz to 2 MHz. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise that the clocked load folds into the band from above 2 MHz is not included.
-- The long transients (THD, function, start-up, headroom), the stability runs and power ran on the schematic only. The stability bench opens loops inside the leaf cells, whose nets the own extraction of the drawn CDBA names by position, and that extraction writes each finger as its own device, which slows a transient many times.
-- signoff's own LVS, extraction and extracted simulation of the drawn CDBA stop at the isolated p-well of M6. Magic and netgen stand in (``make own-lvs``, ``make own-extract``), and the rows above marked X ran on that extraction.
+- Noise is an estimate from .noise on the enabled filter with the sampling switch held, over the stretch row's band of 10 kHz to 2 MHz. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise that the clocked load folds into the band from above 2 MHz is not included, and the sampled noise is not stated yet.
+- signoff's own LVS of the drawn CDBA stops at the isolated p-well of M6. Magic and netgen stand in (``make own-lvs``), and every bench simulates the project's own extraction (``make own-extract``), which signoff takes as the cell's extracted netlist.
 - The bias cell and the bus switch are not drawn. They run as schematics in every figure, the bias cell with estimated wire loads.
-- Overload beyond full scale, supply ripple, the supply current with en low and the enable edge with a current on the bus have no rows yet.
-- Open items are listed in signoff/pending, which CI prints. They are signoff's LVS, extraction and extracted simulation of the drawn CDBA (the isolated p-well), the noise stretch row (322.0 uVrms at fast_hot against 300, with three attempts in Design failures), the mirror's headroom at one point of the crossing grid (-10.6 mV, with four attempts), and the model's THD where it is optimistic.
+- The supply current with en low, overload beyond full scale, the bus with a current on it while en is low or before the switch closes, and power-up with vref late have no rows yet.
+- Open items are listed in signoff/pending, which CI prints: signoff's LVS of the drawn CDBA (the isolated p-well), the supply ripple row (-15.3 dB at slow_hot against -30), the noise stretch row (334.7 uVrms at fast_hot against 300), the mirror's headroom over the crossing grid (-35.4 mV), the corner's 0.5% margin at the grid's ends, the unit current's rise over the supply at ss, 85 C, the model's THD where it is optimistic, and the cases of the design review not built yet (sleep current, overload, the bus parked while disabled, vref late, the sampled noise).

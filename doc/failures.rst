@@ -76,7 +76,7 @@ Bench faults
 - ngspice repeats a time point at some breakpoints of a sine source, and the THD measurement refuses a time axis that does not rise. The linearity sweep drops the repeated points before it measures.
 - Once the block bench printed the model's extra figures, signoff sim shortened its summary line to '... and 1 more', and ``make budget`` stopped at the first point on an unreadable figure. The grid scripts now read the whole set from the run's logs when the line is shortened, and check it against the names that the line shows.
 - The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.
-- In the full signoff run of revision 7bd0056 the build of one planted fault's copy stopped in the kit's pycell library with "No such file or directory: '/tmp/via_stack_code_pre.py'", and a fault whose build fails is no catch. The library writes each preprocessed module under a fixed name in the temporary folder and removes it after loading, so two layout builds side by side (signoff builds its fault copies in parallel) remove each other's file. Every KLayout call of the layout makefile now has a temporary folder of its own, and the faults, run again alone on the same revision, were all caught (3 of 3).
+- In the full signoff run of revision 7bd0056 the build of one planted fault's copy stopped in the kit's pycell library with "No such file or directory: '/tmp/via_stack_code_pre.py'", and a fault whose build fails is no catch. The library writes each preprocessed module under a fixed name in the temporary folder and removes it after loading, so two layout builds side by side (signoff builds its fault copies in parallel) remove each other's file. Every KLayout call of the layout makefile now has a temporary folder of its own, and the faults, run again alone with this change, were all caught (3 of 3).
 
 Corner over the crossing grid
 -----------------------------
@@ -181,7 +181,7 @@ The cascoded bias cell (Unit current against the supply) made this worse. The ol
 
 5. MPV, the diode that sets vcp, at 28 um with MNV at 47 um, a lower density whose Vsg grows less with heat, to move room from M4 to M5c when hot. ``make crossings`` on revision 5e85624 gave -15.3 mV at ss, bcs, 1.08 V, 85 C and 6.6 mV at ss, typical, but M4 lost its room at ff, 1.08 V: -5.5 mV at ff, wcs, 85 C (the named corner fast_hot), -5.5 mV at ff, typical, 85 C, and -1.2 to -1.8 mV at three more points. Single runs at ff, 1.08 V, 85 C had not been made before the grid. Attempt 5 was taken out again.
 
-The row stays listed with -35.4 mV, the built design's figure over the grid.
+The row stays listed with -35.4 mV, the built design's figure over the grid, which ``make crossings`` on revision be492c5 repeats.
 
 Output noise, stretch row
 -------------------------
@@ -192,7 +192,7 @@ The output noise from 10 kHz to 2 MHz is 270.9 uVrms at tt and 320.8 uVrms at fa
 - Attempt 2: Rs of 9 um, RG 112 um. Noise 282.1 uVrms at fast_hot, but M1 of the n sensor (-13 mV) and M4 and M5 (-3 and -2 mV) leave saturation at the same crest.
 - Attempt 3: Rs of 3 um, RG 48 um, and a PMOS gate capacitor (24u/2.5u) on the mirror's gate, so that the zero needs a smaller RG. Noise 287.0 uVrms at fast_hot with 9 to 11 mV of headroom for M4 and M5, but the corner at fast_hot falls to 1.6094 MHz and the n path's delay spread over the corners grows from 0.40 to 0.64 ns, which the crossing grid's low end (1.602 MHz) does not have room for.
 
-These were single-corner runs on a copy of this revision, schematic only (noise at the five corners, the other rows at the corners named above); the crossing grid, the budget, the rin, function and model rows and the planted faults were not run on them. Attempt 1 meets the stretch row but is not built into this revision: it takes two more rppd into every drawn CDBA, and it leaves the n path 3 mV from triode at the crest at fast_hot, where no row judges the n path's headroom yet. The row stays missed at 320.8 uVrms and is listed in signoff/pending.
+These were single-corner runs on a copy of this revision, schematic only (noise at the five corners, the other rows at the corners named above); the crossing grid, the budget, the rin, function and model rows and the planted faults were not run on them. Attempt 1 meets the stretch row but is not built into this revision: it takes two more rppd into every drawn CDBA, and it leaves the n path 3 mV from triode at the crest at fast_hot, where no row judges the n path's headroom yet. The row stayed missed at 320.8 uVrms. On the extraction, with the circuit since built (the sensors' pairs at 40u/4u on their tails, the cascoded bias cell), the full signoff run on revision 7bd0056 gives 281.3 uVrms at tt and 334.7 uVrms at fast_hot, and the row is listed in signoff/pending with that figure; no attempt has been run on that circuit.
 
 The THD stretch row (-46 dB) has been met since the regulated-cascode sensor, at -54.0 dB worst (fast_hot) and -54.0 dB over the crossing grid, so no attempt was made on it.
 
@@ -219,7 +219,7 @@ A ripple on vdd, with en on the same rail, reached out at -10.5 dB at 2.0 MHz at
 3. A capacitor of 0.5 to 2 pF from the mirror's node m to vdd: the whole was 0.3 to 1.3 dB worse than without it. Not built.
 4. The cascoded bias cell of the previous section with the old sensors: -11.1 dB. With attempt 1 and the replica's pair at 40u/4u on its own tail, as the sensors': -20.3 dB at 2.1 MHz at tt.
 
-Runs with one path rippled at a time and ideal bias lines name what remains: the subtractor's mirror (-22 dB at 1 MHz and -17.6 dB at 20 MHz), whose node m must follow vdd and so charges its capacitance to vss into z, the follower through M9, whose gate holds to vdd only by the ratio of its gate capacitance to Cgd9 (-17.4 dB at 1.6 MHz), and vcg (an ideal vcg at the CDBAs moves the whole from -15.7 to -22.0 dB at 2 MHz). The sensors now pass -35 dB or less. The row stays listed in signoff/pending with its best figure.
+Runs with one path rippled at a time and ideal bias lines name what remains: the subtractor's mirror (-22 dB at 1 MHz and -17.6 dB at 20 MHz), whose node m must follow vdd and so charges its capacitance to vss into z, the follower through M9, whose gate holds to vdd only by the ratio of its gate capacitance to Cgd9 (-17.4 dB at 1.6 MHz), and vcg (an ideal vcg at the CDBAs moves the whole from -15.7 to -22.0 dB at 2 MHz). The sensors now pass -35 dB or less. The full signoff run on revision 7bd0056 gives -20.3 dB at 2.0 MHz at tt and -15.3 dB at 1.59 MHz at slow_hot, and ``make crossings`` -11.4 dB at ss, bcs passives, 1.08 V, 85 C. The row stays listed in signoff/pending with these figures.
 
 Corner over the range on the extraction
 ---------------------------------------
@@ -237,4 +237,4 @@ sensors' and replica's pair          low end    high end   spread   worst ripple
 40u/4u, tail MT at 120u/8u           1.6160     2.5123     1.5547   -20.4 dB
 ==================================== ========== ========== ======== ===================
 
-The body on the tail costs about 0.2% and the longer pair about 0.4% more. It is the length, not the lower gain (160u/4u spreads as much as 40u/4u) nor the tail's output resistance (MT at 120u/8u). The built design keeps the rejection, and the capacitors were re-centred between the grid's ends, which leaves 0.3% at either end of the row instead of 0.5%. The aim stays listed in signoff/pending with its figure.
+The body on the tail costs about 0.2% and the longer pair about 0.4% more. It is the length, not the lower gain (160u/4u spreads as much as 40u/4u) nor the tail's output resistance (MT at 120u/8u). The built design keeps the rejection, and the capacitors were re-centred between the grid's ends, which leaves 0.3% at either end of the row instead of 0.5%. ``make crossings`` on revision be492c5 gives 1.605 MHz at ff, wcs, 1.32 V, 85 C and 2.493 MHz at tt, bcs, 1.08 V, -40 C, a spread of 1.553, while ``make budget`` on the same revision puts D's spread at 1.0118, inside the 1.0135 that the aim needs. The budget's corner is 0.65 to 0.91% above the transistors' at every wcs point and 0.03 to 0.19% below it at every bcs point (Error budget), so a term that follows the passives' corner is missing from the block bench's parameters, and the budget can't yet say which part of the CDBA to change. The aim stays listed in signoff/pending with its figure.

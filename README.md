@@ -10,11 +10,11 @@ Cumlad is a current-mode fifth-order Butterworth low-pass filter with a 2 MHz co
                 z1 5.57 pF     z2 10.92 pF    z3 10.80 pF    z4 7.28 pF     z5 2.50 pF
 ```
 
-Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier, its pair in its own n-well on its tail, holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.002 to 1.006 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
+Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier, its pair in its own n-well on its tail, holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.002 to 1.007 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
 
-The bias cell is a constant-gm beta multiplier on rppd whose core, copies and tail line are cascoded, so the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V at eight of nine process and temperature points and 2.7% at ss, 85 C, where it was 10 to 13% before. The CDBAs' tails still rise 1.2 to 1.8% over the supply, with their own Vsd. The input sensors' amplifier pairs sit in n-wells of their own, tied to their tail, so vcg's ripple and the supply's reach them through neither the well's capacitance nor the body effect.
+The bias cell is a constant-gm beta multiplier on rppd whose core, copies and tail line are cascoded, so the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V at eight of nine process and temperature points and 2.65% at ss, 85 C, where it was 10 to 13% before. The CDBAs' tails still rise 1.2 to 1.8% over the supply, with their own Vsd. The input sensors' amplifier pairs sit in n-wells of their own, tied to their tail, so vcg's ripple and the supply's reach them through neither the well's capacitance nor the body effect.
 
-The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 10 mV of vref through power-up and each enable edge.
+The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 13 mV of vref through power-up and each enable edge when it carries no current (with a bus current and en low nothing holds it yet: see the open items).
 
 ## Pins
 
@@ -31,43 +31,44 @@ vref is 0.25 V. The input sensor's sink MS sits at Vds = vref, and the follower'
 
 ## Results
 
-The schematic figures come from transistor netlists with the kit's models, junction areas computed by the kit from each device's width and fingers, and wire loads estimated from the first extraction of the drawn CDBA. They are from the full `signoff run signoff/cumlad.toml` that `bash .ci/run` made on a clean clone of revision 912100f (five corners, 30 mismatch samples at slow_cold, three planted faults, all caught), which ended SIGNOFF PASS with 27 of 27 rows met. Every figure below but start-up and the bus excursion matches the earlier CI run of 7ad349e, the same circuit, to the digits shown. In the same run `make own-check` met all 11 of its rows on the project's own extraction of the drawn CDBA in all five instances: corner 1.611 to 2.453 MHz (1.978 at tt), passband at most 0.163 dB, input resistance at most 62.3 Ohm at p and 21.7 Ohm at n, mismatch corner at least 1.647 MHz, offset -10.0 to 5.5 mV, and the model within 0.82% of that filter.
+Every transistor figure below is from the drawn CDBA: the project's own extraction of its layout (`make own-extract`: one device for each schematic device, 283 wiring capacitors, 2216.9 fF) stands in all five instances in every bench, with the bias cell and the bus switch as schematics. The figures are from the full `signoff run signoff/cumlad.toml` on revision 7bd0056 (five corners, 30 mismatch samples at slow_cold). Its rows met 27 of 28: the supply ripple row of the project's own missed at every corner and is listed in signoff/pending. Its planted faults did not all build, because the kit's pycell library raced between two layout builds (doc/failures.rst, Bench faults); run again alone with that mended, all 3 were caught. signoff's table words each row 'on the schematic'; each bench's netlist in that run holds 'cdba, extracted by the project' in cdba's place. @CI_SENTENCE@
 
-| row | limit | schematic, tt | schematic, worst (corner) | status |
+| row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| -3 dB corner (MHz) | 1.6 to 2.5 | 1.975 | 1.612 (fast_hot), 2.447 (fast_cold) | met |
-| corner at tt (MHz) | 1.94 to 2.06 | 1.975 | | met |
-| passband deviation to 0.8 fc (dB) | at most 0.5 | 0.039 | 0.059 (slow_hot) | met |
-| attenuation at 10 MHz (dB) | at least 50 | 72.0 | 62.0 (fast_cold) | met |
-| input resistance at p, 100 kHz (Ohm) | at most 400 | 43.9 | 62.2 (slow_hot) | met |
-| input resistance at n, 100 kHz (Ohm) | at most 400 | 25.2 | 38.4 (slow_hot) | met |
-| THD, 200 kHz, 150 mVpp, clocked load (dB) | at most -40 | -58.6 | -55.6 (slow_cold) | met |
-| THD, stretch (dB) | at most -46 | -58.6 | -55.6 (slow_cold) | met (stretch) |
-| corner over 30 mismatch samples (MHz) | 1.6 to 2.5 | | 1.646 (slow_cold) | met |
-| offset over 30 mismatch samples (mV) | +-20 | | -9.2 (slow_cold) | met |
-| power at 1.2 V, 27 C (mW) | at most 1.6 | 1.492 | | met |
-| output noise, 10 kHz to 2 MHz, from .noise (uVrms, stretch) | at most 300 | 271.7 | 322.0 (fast_hot) | missed (stretch) |
+| -3 dB corner (MHz) | 1.6 to 2.5 | 1.982 | 1.610 (fast_hot), 2.477 (fast_cold) | met |
+| corner at tt (MHz) | 1.94 to 2.06 | 1.982 | | met |
+| passband deviation to 0.8 fc (dB) | at most 0.5 | 0.078 | 0.146 (fast_cold) | met |
+| attenuation at 10 MHz (dB) | at least 50 | 72.2 | 63.2 (fast_cold) | met |
+| input resistance at p, 100 kHz (Ohm) | at most 400 | 72.5 | 98.8 (fast_hot) | met |
+| input resistance at n, 100 kHz (Ohm) | at most 400 | 14.9 | 29.0 (slow_hot) | met |
+| THD, 200 kHz, 150 mVpp, clocked load (dB) | at most -40 | -57.9 | -55.8 (slow_cold) | met |
+| THD, stretch (dB) | at most -46 | -57.9 | -55.8 (slow_cold) | met (stretch) |
+| corner over 30 mismatch samples (MHz) | 1.6 to 2.5 | | 1.643 (slow_cold) | met |
+| offset over 30 mismatch samples (mV) | +-20 | | 13.0 (slow_cold) | met |
+| power at 1.2 V, 27 C (mW) | at most 1.6 | 1.529 | | met |
+| output noise, 10 kHz to 2 MHz, from .noise (uVrms, stretch) | at most 300 | 281.3 | 334.7 (fast_hot) | missed (stretch) |
 | transimpedance from power-up (dB Ohm) | 78.5 to 81.5 | 79.98 | 78.96 (fast_cold), 80.92 (slow_hot) | met |
-| start-up (us) | at most 10 | 3.87 | 5.38 (slow_cold, 100 us ramp) | met |
-| phase margin, input sensor (deg) | at least 45 | 53.7 | 48.1 (fast_cold) | met |
-| phase margin, follower (deg) | at least 45 | 60.3 | 57.3 (fast_cold) | met |
-| phase margin, vcg replica loop (deg) | at least 45 | 65.0 | 64.7 (fast_cold) | met |
-| model corner against transistors (%) | at most 3 | 0.19 | 0.71 (slow_hot) | met |
-| model's own corner (MHz) | 1.6 to 2.5 | 1.979 | 1.623 (fast_hot) | met |
-| model THD at the THD row's point (dB) | at most -40 | -58.8 | -54.5 (slow_cold) | met |
-| follower M6 headroom at 1.2 fc (mV) | at least 0 | 293.9 | 206.7 (fast_hot) | met |
-| follower M7 headroom at 1.2 fc (mV) | at least 0 | 48.9 | 23.8 (fast_hot) | met |
-| follower M9, MCG, MS headroom (mV) | at least 0 | 267.5, 56.8, 257.1 | 108.4 (slow_hot), 31.9 (slow_hot), 130.5 (fast_hot) | met |
-| sensor M1, sensor MS, mirror headroom at 1 and 2.4 MHz (mV) | at least 0 | 114.8, 82.8, 22.6 | 16.5 (fast_hot), 50.5 (fast_hot), 14.2 (slow_cold) | met |
-| bus excursion from vref, power-up and enable (mV) | at most 50 | 6.5 | 8.3 (fast_hot, 100 us ramp) | met |
+| start-up (us) | at most 10 | 2.12 | 2.54 (slow_cold, 100 us ramp) | met |
+| phase margin, input sensor (deg) | at least 45 | 55.9 | 50.4 (fast_cold) | met |
+| phase margin, follower (deg) | at least 45 | 62.2 | 59.3 (fast_cold) | met |
+| phase margin, vcg replica loop (deg) | at least 45 | 69.4 | 68.5 (fast_cold) | met |
+| model corner against transistors (%) | at most 3 | 0.13 | 0.61 (fast_hot) | met |
+| model's own corner (MHz) | 1.6 to 2.5 | 1.985 | 1.620 (fast_hot) | met |
+| model THD at the THD row's point (dB) | at most -40 | -58.3 | -54.8 (slow_cold) | met |
+| follower M6 headroom at 1.2 fc (mV) | at least 0 | 293.4 | 209.2 (fast_hot) | met |
+| follower M7 headroom at 1.2 fc (mV) | at least 0 | 47.3 | 22.4 (fast_hot) | met |
+| follower M9, MCG, MS headroom (mV) | at least 0 | 265.7, 55.0, 256.7 | 97.2 (slow_hot), 31.2 (slow_hot), 130.9 (fast_hot) | met |
+| sensor M1, sensor MS, mirror headroom at 1 and 2.4 MHz (mV) | at least 0 | 115.2, 81.9, 21.2 | 19.5 (fast_hot), 45.5 (slow_hot), 3.8 (slow_hot) | met |
+| bus excursion from vref, power-up and enable (mV) | at most 50 | 9.6 | 12.6 (fast_cold, 1 us ramp) | met |
+| supply ripple gain, vdd to out, 10 kHz to 20 MHz (dB) | at most -30 | -20.3 | -15.3 (slow_hot) | missed |
 
-The model's own corner, the model's THD, the headroom rows and the bus excursion are rows of the project's own. The headroom rows run a full-scale tone through the filter and read Vds - Vdsat sample by sample in all five CDBAs: each follower device at 2.4 MHz, and the least of the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c at 1 and 2.4 MHz. With the clocked load at the THD row's point the model's THD is within 0.4 dB of the transistors' on the optimistic side (fast_cold) and up to 1.7 dB pessimistic (slow_hot); at 2 MHz it is optimistic (doc/failures.rst, Model THD against the transistors).
+The model's own corner, the model's THD, the headroom rows, the bus excursion and the supply ripple are rows of the project's own. The headroom rows run a full-scale tone through the filter and read Vds - Vdsat sample by sample in all five CDBAs: each follower device at 2.4 MHz, and the least of the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c at 1 and 2.4 MHz. With the clocked load at the THD row's point the model's THD is within 0.5 dB of the transistors' on the optimistic side (fast_cold) and up to 3.5 dB pessimistic (slow_hot); with the switch held at 1 and 2 MHz it is optimistic (doc/failures.rst, Model THD against the transistors).
 
-Over the crossing grid of the specification's range (36 points: ss, tt, ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, schematic, `make crossings` on revision 3f80520, doc/crossings.rst, whose header notes an uncommitted change under signoff, which was the open-items list that no run reads), every row that the grid runs holds at every point but one: the corner runs from 1.601 to 2.497 MHz, the passband deviation is at most 0.159 dB, THD at most -55.6 dB and the phase margins at least 47.9 degrees. The mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C, where M5c is 10.6 mV into triode with a full-scale tone, and it is listed in signoff/pending. The error budget over the same grid (`make budget`, doc/budget.rst) gives a corner factor that spreads 1.021 against the 1.024 that the passives leave. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity` on 3f80520), with the schematic filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency, nearly all second harmonic: with the ADC's switch held closed the schematic filter gives -47.1 dB at 1 MHz at tt, -47.5 dB at fast_hot and -43.5 dB at slow_cold.
+Over the crossing grid of the specification's range (36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, on the same extraction, `make crossings` on revision be492c5, doc/crossings.rst) the corner runs from 1.605 MHz (ff, wcs, 1.32 V, 85 C) to 2.493 MHz (tt, bcs, 1.08 V, -40 C), inside its row at every point but not the 0.5% inside it (1.608 to 2.487 MHz) that the design aims at. The passband deviation is at most 0.159 dB, THD at most -54.4 dB, the input resistance at most 98.8 Ohm and the phase margins at least 50.4 degrees. The mirror's headroom misses at ss, 1.08 V, 85 C with bcs passives (-35.4 mV) and typical passives (-12.4 mV), and the supply ripple gain reaches -11.4 dB at ss, bcs, 1.08 V, 85 C. The error budget over the same grid (`make budget` on revision be492c5, doc/budget.rst) gives a corner factor D that spreads 1.0118, where the corner's 0.5% margin needs 1.0135 or less. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity` on revision be492c5), with the extracted filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency, nearly all second harmonic: with the ADC's switch held closed the extracted filter gives -46.2 dB at 1 MHz at tt and -47.0 dB at fast_hot.
 
-Open items are listed in signoff/pending, which CI prints: signoff's LVS of the drawn CDBA, which stops at the isolated p-well (a tool row, with `make own-lvs` standing in); the noise stretch row, with three attempts in doc/failures.rst; the mirror's headroom at one point of the crossing grid, with four attempts; and the model's THD, which is optimistic at 2 MHz and with the clocked load, with three attempts.
+Open items are listed in signoff/pending, which CI prints: signoff's LVS of the drawn CDBA, which stops at the isolated p-well (a tool row, with `make own-lvs` standing in); the supply ripple row, with four attempts in doc/failures.rst; the noise stretch row, with three attempts; the mirror's headroom over the crossing grid, with five attempts; the corner's 0.5% margin at the grid's two ends; the unit current's rise over the supply at ss, 85 C (2.65% against the bias cell's 2% aim), with three steps; the model's THD where it is optimistic, with three attempts; and the five cases of the design review not built yet (the supply current with en low, overload, the bus parked while disabled, power-up with vref late, and the noise that the ADC samples).
 
-doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of a full run on revision 4fc7fcb, whose figures are those above, and of `make linearity` on the same revision).
+doc/datasheet.rst is the reference manual of the IP, with the source and run of each figure and its plots (written by `make datasheet` from the tables of the full run above and of `make linearity`), and the README and the datasheet give the same figures.
 
 ![Response at tt](doc/response_tt.png)
 

@@ -71,7 +71,7 @@ Each row gives the least, typical and greatest figure over the five named corner
 
 Every transistor figure is from the drawn CDBA: the project's own extraction of its layout (``make own-extract``, one device for each schematic device, 283 wiring capacitors, 2216.9 fF) stands in all five instances in every bench, with the bias cell and the bus switch as schematics. Sources are named as follows.
 
-- X: the full ``signoff run signoff/cumlad.toml`` on revision 7bd0056 (build/signoff/cumlad/spec/values.csv). Its rows met 27 of 28; the supply ripple row of the project's own missed at every corner and is listed in signoff/pending. Its planted faults did not all build, because the kit's pycell library raced between two layout builds (Design failures, Bench faults); run again alone with that mended, all 3 were caught. signoff's table words each row 'on the schematic'; each bench's netlist in that run holds 'cdba, extracted by the project' in cdba's place.
+- X: the full ``signoff run signoff/cumlad.toml`` on revision 7bd0056 (build/signoff/cumlad/spec/values.csv). Its rows met 27 of 28; the supply ripple row of the project's own missed at every corner and is listed in signoff/pending. Its planted faults did not all build, because the kit's pycell library raced between two layout builds (Design failures, Bench faults); run again alone with that mended, all 3 were caught. signoff's table words each row 'on the schematic'; each bench's netlist in that run holds 'cdba, extracted by the project' in cdba's place. The CI run that ``bash .ci/run`` made on a clean clone of revision e589b0d, the same circuit and benches, was green in 7 min 27 s and gave every row's least, typical and greatest figure of run X to five digits, with 3 of 3 planted faults caught.
 - G: ``make crossings`` on revision be492c5, on the same extraction (Crossings).
 - M: the Verilog-A model, fed at each corner from the block bench on the same extraction.
 

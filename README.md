@@ -31,7 +31,7 @@ vref is 0.25 V. The input sensor's sink MS sits at Vds = vref, and the follower'
 
 ## Results
 
-Every transistor figure below is from the drawn CDBA: the project's own extraction of its layout (`make own-extract`: one device for each schematic device, 283 wiring capacitors, 2216.9 fF) stands in all five instances in every bench, with the bias cell and the bus switch as schematics. The figures are from the full `signoff run signoff/cumlad.toml` on revision 7bd0056 (five corners, 30 mismatch samples at slow_cold). Its rows met 27 of 28: the supply ripple row of the project's own missed at every corner and is listed in signoff/pending. Its planted faults did not all build, because the kit's pycell library raced between two layout builds (doc/failures.rst, Bench faults); run again alone with that mended, all 3 were caught. signoff's table words each row 'on the schematic'; each bench's netlist in that run holds 'cdba, extracted by the project' in cdba's place. @CI_SENTENCE@
+Every transistor figure below is from the drawn CDBA: the project's own extraction of its layout (`make own-extract`: one device for each schematic device, 283 wiring capacitors, 2216.9 fF) stands in all five instances in every bench, with the bias cell and the bus switch as schematics. The figures are from the full `signoff run signoff/cumlad.toml` on revision 7bd0056 (five corners, 30 mismatch samples at slow_cold). Its rows met 27 of 28: the supply ripple row of the project's own missed at every corner and is listed in signoff/pending. Its planted faults did not all build, because the kit's pycell library raced between two layout builds (doc/failures.rst, Bench faults); run again alone with that mended, all 3 were caught. signoff's table words each row 'on the schematic'; each bench's netlist in that run holds 'cdba, extracted by the project' in cdba's place. The CI run that `bash .ci/run` made on a clean clone of revision e589b0d, the same circuit and benches, was green in 7 min 27 s: it gave every row's least, typical and greatest figure of that run to five digits, ended SIGNOFF OPEN for cumlad with the supply ripple row as its only open row and 3 of 3 planted faults caught, and left signoff/cdba.toml open on lvs alone.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|

@@ -271,7 +271,7 @@ The proposal kept the constant-gm law of the beta multiplier and cascoded its NM
    * - 2. A low-density diode gives vbc no valid level.
      - serious
      - vbc comes from a diode of the cascodes' density over a 15 kOhm rppd carrying I_B/2, so its drop follows the copies' Vdsat. MNBc runs at a quarter of MNAc's density.
-     - unit current within 0.6 to 1.4% over the supply at eight of the nine points.
+     - unit current within 0.6 to 1.4% over the supply at eight of the nine points (supply sweeps of the bias cell on working copies of revision 8776f2a; Design failures, Unit current against the supply).
    * - 3. The cascodes add a state with no current (vbc at 0 V).
      - serious
      - MPSTC lifts vbc from the start-up branch, whose sensor now watches vbp, because vbm sagged while the PMOS cascodes were off and locked the cell at slow_cold with the 100 us ramp.
@@ -291,8 +291,8 @@ The proposal kept the constant-gm law of the beta multiplier and cascoded its NM
    * - 7. The unit current falls 7 to 10% with MNB's drain at 0.30 V.
      - minor
      - RB from 44 to 42.5 um and MNT to 11 um restore the unit current and the tails of the old cell at tt, 27 C, 1.2 V.
-     - ac corner at tt moved by 0.5 kHz.
+     - ac corner at tt moved by 0.5 kHz (single ac runs at tt on working copies of revision 8776f2a, schematic).
    * - 8. vbc and the cascodes' midpoints float with en low.
      - minor
      - Off switches on vbm, vbc and every cascode midpoint.
-     - startup bench with en low (CDBA supply current under 0.9 uA at tt); the sleep row of the project's own is not built yet.
+     - startup bench with en low (CDBA supply current under 0.9 uA at tt, a single run on a working copy of revision 8776f2a); the sleep row of the project's own is not built yet (signoff/pending, sleep-current).

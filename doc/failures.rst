@@ -76,6 +76,7 @@ Bench faults
 - ngspice repeats a time point at some breakpoints of a sine source, and the THD measurement refuses a time axis that does not rise. The linearity sweep drops the repeated points before it measures.
 - Once the block bench printed the model's extra figures, signoff sim shortened its summary line to '... and 1 more', and ``make budget`` stopped at the first point on an unreadable figure. The grid scripts now read the whole set from the run's logs when the line is shortened, and check it against the names that the line shows.
 - The first planted mirror fault (M5 25% wide) left the filter without a -3 dB crossing, so the ac bench errored instead of failing; a crash is no catch. That fault is now judged on the function row, whose gain it moves out of range.
+- In ``make crossings`` on revision 02028a8 the thd measurement refused its time axis at one grid point (tt, wcs, 1.32 V, 85 C): the written file repeated a time stamp near the sampling clock's edges, where ngspice's steps are shorter than the file's 11 digits. The THD measurement now keeps the last sample of each repeated stamp and still refuses a time axis that falls, and a test holds both cases. The point reads -57.5 dB since.
 - In the full signoff run of revision 7bd0056 the build of one planted fault's copy stopped in the kit's pycell library with "No such file or directory: '/tmp/via_stack_code_pre.py'", and a fault whose build fails is no catch. The library writes each preprocessed module under a fixed name in the temporary folder and removes it after loading, so two layout builds side by side (signoff builds its fault copies in parallel) remove each other's file. Every KLayout call of the layout makefile now has a temporary folder of its own, and the faults, run again alone with this change, were all caught (3 of 3).
 
 Corner over the crossing grid
@@ -201,7 +202,7 @@ Unit current against the supply
 
 The beta multiplier's unit current rose 11.2% from 1.08 to 1.32 V at tt, 27 C, and the CDBAs' tail copies 19%, because the drains of the core's NMOS pair and of every copy followed vdd. On the extraction the corner then left its row at both ends of the crossing grid: 1.5973 MHz at ff, wcs, 1.32 V, 85 C and 2.5152 MHz at ss, bcs, 1.08 V, -40 C, a spread of 1.575 that no centring can fit into the window's 1.5625. A scratch run that held MNB's drain at a fixed level left a rise of 0.43%, and a longer MNB (L = 8 um) alone still gave 7.8%.
 
-The bias cell now cascodes its core and its copies (Design review, Review of the supply-independent bias). Three steps were run with the supply swept at ss, 85 C, the point with the least room under vbp.
+The bias cell now cascodes its core and its copies (Design review, Review of the supply-independent bias). Three steps were run with the supply swept at ss, 85 C, the point with the least room under vbp, on the bias cell of working copies of revision 8776f2a.
 
 1. MNA as a plain diode and cascodes on the copies only: the unit current rose 4.0% there.
 2. MNA on a low-voltage cascode as well, so that MNA and its copies sit at the same Vds: 2.04%.
@@ -212,7 +213,7 @@ Step 3 is built. At the other eight process and temperature points the unit curr
 Supply ripple
 -------------
 
-A ripple on vdd, with en on the same rail, reached out at -10.5 dB at 2.0 MHz at tt on the extraction (psrr bench). With the bias cell on a quiet supply the CDBAs alone gave -11.6 dB with their bias lines following vdd. The ripple entered through vcg, through the sensors' PMOS pairs, whose n-well on vdd couples about 2.9 pF into each pair and modulates its threshold, and through the follower. Four attempts were run at tt on the extraction, the whole filter unless named.
+A ripple on vdd, with en on the same rail, reached out at -10.5 dB at 2.0 MHz at tt on the extraction (psrr bench, signoff sim on revision 3c3e67b). With the bias cell on a quiet supply the CDBAs alone gave -11.6 dB with their bias lines following vdd. The ripple entered through vcg, through the sensors' PMOS pairs, whose n-well on vdd couples about 2.9 pF into each pair and modulates its threshold, and through the follower. Four attempts were run at tt on the extraction, on working copies between revisions 8776f2a and 02028a8 (single psrr and ac runs with signoff sim), the whole filter unless named.
 
 1. The sensors' pairs on their tail t, at the old 80u/2u: -16.8 dB, but t fell 78 mV with the body effect gone and MPA was 5 mV into triode at tt and 22 mV at slow_hot. At 40u/4u (the same gate area, so the same matching) MPA keeps 31 to 43 mV at every corner and the whole gives -16.1 dB at tt and -15.6 dB at fast_hot. At 20u/8u t reached 0.94 V at slow_hot, which took MT out of saturation. The 40u/4u pair is built.
 2. The follower's M9 at 140u/4u and its diode MP at 4.65u/4u, to hold M9's gate on vdd: -18.3 dB, but the follower's rise toward 2 MHz vanished (alpha at 2 MHz 1.009 against 1.019), the passband deviation reached 0.39 dB at tt and the corner 2.4884 MHz at fast_cold. A capacitor of 4 or 8 pF from M9's gate to vdd added 0 to 1.5 dB more. Not built.
@@ -224,7 +225,7 @@ Runs with one path rippled at a time and ideal bias lines name what remains: the
 Corner over the range on the extraction
 ---------------------------------------
 
-The corner's row is 1.6 to 2.5 MHz, and over the crossing grid the design aims to hold it 0.5% inside, 1.608 to 2.487 MHz, a spread of 1.5466. The cascoded bias brought the grid's two ends to 1.6066 and 2.4818 MHz (1.5448) with the old input sensors. The sensors' pairs on their tails (Supply ripple, attempt 1) widened it again. Runs of the ac bench at the two ends (ff, wcs, 1.32 V, 85 C and ss, bcs, 1.08 V, -40 C), each with the pairs of the sensors and the replica changed in the extraction and the schematic netlists alike, gave these spreads.
+The corner's row is 1.6 to 2.5 MHz, and over the crossing grid the design aims to hold it 0.5% inside, 1.608 to 2.487 MHz, a spread of 1.5466. The cascoded bias brought the grid's two ends to 1.6066 and 2.4818 MHz (1.5448) with the old input sensors. The sensors' pairs on their tails (Supply ripple, attempt 1) widened it again. Single runs of the ac bench at the two ends (ff, wcs, 1.32 V, 85 C and ss, bcs, 1.08 V, -40 C) on working copies of revision 2def153, before the capacitors were re-centred, each with the pairs of the sensors and the replica changed in the extraction and the schematic netlists alike, gave these spreads.
 
 ==================================== ========== ========== ======== ===================
 sensors' and replica's pair          low end    high end   spread   worst ripple at tt

@@ -10,9 +10,9 @@ Cumlad is a current-mode fifth-order Butterworth low-pass filter with a 2 MHz co
                 z1 5.57 pF     z2 10.92 pF    z3 10.80 pF    z4 7.28 pF     z5 2.50 pF
 ```
 
-Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier, its pair in its own n-well on its tail, holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.002 to 1.007 over the range. Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
+Each CDBA holds two input sensors, a current subtractor and a follower. The input sensor is a regulated cascode: a sink MS carries the bias current, the common-gate device M1 passes the input current to its drain, and a PMOS-input amplifier, its pair in its own n-well on its tail, holds the input at the level of vcg by driving M1's gate. The p sensor's drain is z. The n sensor's drain is the diode of a cascoded PMOS mirror, whose output takes i_n back out of z, so z integrates i_p - i_n on its capacitor. The follower is a folded flipped voltage follower whose common gate is bootstrapped from w, with its input device M6 in an isolated p-well whose body is w, so its gain is 1.002 to 1.007 over the range (`make budget` on revision be492c5). Every arrow is one rppd resistor. The resistors leaving w1 to w5 are 9, 12, 15, 18 and 20 kOhm and the z capacitors are scaled to match, so that every w swings within vref +- 80 mV at full scale. The DC transimpedance is 10 kOhm, so 15 uApp in gives 150 mVpp out.
 
-The bias cell is a constant-gm beta multiplier on rppd whose core, copies and tail line are cascoded, so the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V at eight of nine process and temperature points and 2.65% at ss, 85 C, where it was 10 to 13% before. The CDBAs' tails still rise 1.2 to 1.8% over the supply, with their own Vsd. The input sensors' amplifier pairs sit in n-wells of their own, tied to their tail, so vcg's ripple and the supply's reach them through neither the well's capacitance nor the body effect.
+The bias cell is a constant-gm beta multiplier on rppd whose core, copies and tail line are cascoded, so the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V at eight of nine process and temperature points and 2.65% at ss, 85 C, where it was 10 to 13% before. The CDBAs' tails still rise 1.2 to 1.8% over the supply, with their own Vsd (supply sweeps of the bias cell, doc/failures.rst, Unit current against the supply). The input sensors' amplifier pairs sit in n-wells of their own, tied to their tail, so vcg's ripple and the supply's reach them through neither the well's capacitance nor the body effect.
 
 The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 13 mV of vref through power-up and each enable edge when it carries no current (with a bus current and en low nothing holds it yet: see the open items).
 

@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1380 400 0 0 {name=l24 lab=en}
 C {devices/lab_pin.sym} 1420 430 2 0 {name=l25 lab=held}
 C {devices/lab_pin.sym} 1420 400 2 0 {name=l26 lab=vdd}
 T {held = not (en and delay and regulated); en alone opens the switch,
-ahead of the bias cell's off} 1440 230 0 0 0.2 0.2 {}
+ahead of the bias cell's off for a fast en edge} 1440 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MAP2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 370 2 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l28 lab=delay}

@@ -41,14 +41,14 @@ pin   direction level               function
 vdd   supply    1.08 to 1.32 V      analog supply
 vss   ground    0 V                 ground and substrate
 vref  input     0.25 V              signal ground shared with the bus and the ADC; a gate's current only
-en    input     CMOS at vdd         high enables the filter; low opens the bus switch and turns every
-                                    current off
+en    input     CMOS at vdd, driven high enables the filter; low opens the bus switch and turns every
+                by a logic gate     current off
 iin   input     virtual ground at   bus current, 15 uApp full scale
                 vref
 out   output    vref +- 75 mV       drives the ADC's sampling switch and 2 pF
 ===== ========= =================== =====================================================================
 
-Cumlad has no logic. en is a static pin driven by the microcontroller, and the few gates of the bus switch's enable act only at its edges, so no logic rows and no digital implementation flow apply.
+Cumlad has no logic. en is a static pin driven by a logic gate of the microcontroller, and the few gates of the bus switch's enable act only at its edges, so no logic rows and no digital implementation flow apply.
 
 Operating conditions
 --------------------
@@ -114,14 +114,14 @@ Every transistor figure is from the drawn CDBA: the project's own extraction of 
      - 92.0 (slow_cold)
      - 61.9 to 92.0
      - X, G
-   * - input resistance at p, 100 kHz (Ohm)
+   * - input resistance at p, 100 kHz, cdba5's place (Ohm)
      - at most 400
      - 64.5 (fast_cold)
      - 72.5
      - 98.8 (fast_hot)
      - 57.4 to 98.8
      - X, G
-   * - input resistance at n, 100 kHz (Ohm)
+   * - input resistance at n, 100 kHz, cdba5's place (Ohm)
      - at most 400
      - 7.7 (fast_cold)
      - 14.9
@@ -276,7 +276,7 @@ Every transistor figure is from the drawn CDBA: the project's own extraction of 
      -
      - M
 
-The least and greatest figures are named with their corner. The headroom rows give Vds - Vdsat (Vsd - Vsdsat for the mirror's PMOS), the least over a full-scale tone in all five CDBAs: the follower's devices at 2.4 MHz, and the sensors and the mirror at 1 and 2.4 MHz. The grid runs the ac, rin, swing, stab, thd and psrr benches. At its 36 points every row that it runs holds but two: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C (-35.4 mV, M5c in triode with a full-scale tone) and at ss, typical passives, 1.08 V, 85 C (-12.4 mV), and the supply ripple misses everywhere, worst at ss, bcs passives, 1.08 V, 85 C. The corner holds its row at every point, but not the 0.5% inside it (1.608 to 2.487 MHz) that the design aims at: it reaches 1.605 MHz at ff, wcs, 1.32 V, 85 C and 2.493 MHz at tt, bcs, 1.08 V, -40 C. Each miss is listed in signoff/pending. The headroom rows, the bus excursion, the supply ripple and the model's own corner and THD are the project's own rows, and the others are the specification's. The offset of out from vref without mismatch is -1.03 to 2.09 mV over the five corners (X) and -2.17 to 3.47 mV over the grid, and the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.35 mV of vref at the five corners (X).
+The least and greatest figures are named with their corner. The rin bench measures one CDBA in cdba5's place, where its termination holds z. A CDBA whose z sits on its capacitor alone, as cdba2 to cdba4 taken out of the ladder, has a higher input resistance at p and at n, which the rin bench does not measure. The headroom rows give Vds - Vdsat (Vsd - Vsdsat for the mirror's PMOS), the least over a full-scale tone in all five CDBAs: the follower's devices at 2.4 MHz, and the sensors and the mirror at 1 and 2.4 MHz. The grid runs the ac, rin, swing, stab, thd and psrr benches. At its 36 points every row that it runs holds but two: the mirror's headroom misses at ss, bcs passives, 1.08 V, 85 C (-35.4 mV, M5c in triode with a full-scale tone) and at ss, typical passives, 1.08 V, 85 C (-12.4 mV), and the supply ripple misses everywhere, worst at ss, bcs passives, 1.08 V, 85 C. The corner holds its row at every point, but not the 0.5% inside it (1.608 to 2.487 MHz) that the design aims at: it reaches 1.605 MHz at ff, wcs, 1.32 V, 85 C and 2.493 MHz at tt, bcs, 1.08 V, -40 C. Each miss is listed in signoff/pending. The headroom rows, the bus excursion, the supply ripple and the model's own corner and THD are the project's own rows, and the others are the specification's. The offset of out from vref without mismatch is -1.03 to 2.09 mV over the five corners (X) and -2.17 to 3.47 mV over the grid, and the inputs that the ac bench reads (p1, n1, p3 and n3) sit within 0.35 mV of vref at the five corners (X).
 
 Supply ripple
 -------------
@@ -302,7 +302,7 @@ The error budget (Error budget) puts the offset at 14.55 mV for its systematic p
 Start-up and enable
 -------------------
 
-The bias cell's start-up circuit kicks the beta multiplier out of its zero state on a supply ramp or at en's rising edge. The bus switch closes only after the replica loop has regulated for a delay, and opens on en's falling edge alone, ahead of the bias cell's off, so the bus is never left on a stage whose input is not held. The start-up bench runs the bias cell, the bus switch and cdba1 with the other stages' gate loads, from supply ramps of 1 us and 100 us, then disables for 20 us and enables again.
+The bias cell's start-up circuit kicks the beta multiplier out of its zero state on a supply ramp or at en's rising edge. The bus switch closes only after the replica loop has regulated for a delay, and opens on en's falling edge alone. With en's edges of 10 ns, as the startup bench drives them, it opens ahead of the bias cell's off, so the bus is never left on a stage whose input is not held. A slow edge on en can let the bias cell turn off first, and cdba1's input then pulls the bus below vref until the switch opens, so en must be driven by a logic gate. The start-up bench runs the bias cell, the bus switch and cdba1 with the other stages' gate loads, from supply ramps of 1 us and 100 us, then disables for 20 us and enables again.
 
 ========== ============= ================ ================ ============== ================
 corner     supply ramp   supply to bias   enable to bias   start-up row   bus excursion

@@ -250,6 +250,10 @@ The filter was run with the project's extraction of the drawn CDBA in all five i
      - moderate
      - Not built yet: the datasheet's noise rows give the sampled noise as an estimate; the stretch row is unchanged.
      - none yet; listed in signoff/pending (sampled-noise).
+   * - 27. A slow en edge let the bias cell turn off before the bus switch opened. The rin rows measure cdba5's place alone.
+     - minor
+     - Datasheet and README require en from a logic gate and name the rin rows' place.
+     - none
 
 Review of the supply-independent bias
 -------------------------------------

@@ -134,7 +134,7 @@ With the folded follower the passband deviation at tt rose from 0.04 to 0.20 dB.
 Bus input at power-up and enable
 --------------------------------
 
-With the first sensor the bus input fell about 265 mV below vref at the supply ramp and at each enable edge. y rose within 50 ns on I_B while vcg, which the replica loop drives through 4 pF and the gates of ten stages, still sat low, so M2 sank current that M1 could not yet carry and the bus (1 MOhm and 2 pF) could not supply. While disabled, M1's leakage pulled the bus 28 to 257 mV low (fast_hot). With the regulated cascode the same happens through the sinks, whose line vbs decays slowly at the disable edge. A bus switch now joins the bus to cdba1's p input only after the replica loop has been in regulation for a delay, and opens on en alone, ahead of the bias cell's off.
+With the first sensor the bus input fell about 265 mV below vref at the supply ramp and at each enable edge. y rose within 50 ns on I_B while vcg, which the replica loop drives through 4 pF and the gates of ten stages, still sat low, so M2 sank current that M1 could not yet carry and the bus (1 MOhm and 2 pF) could not supply. While disabled, M1's leakage pulled the bus 28 to 257 mV low (fast_hot). With the regulated cascode the same happens through the sinks, whose line vbs decays slowly at the disable edge. A bus switch now joins the bus to cdba1's p input only after the replica loop has been in regulation for a delay, and opens on en alone, ahead of the bias cell's off when en's edge is as fast as the startup bench's 10 ns.
 
 - The first switch logic was a NOR of en, delay and regulation. At a supply of 0.13 to 0.16 V every internal node starts at zero and the long-channel pull-ups cannot charge, so the NOR put the switch on and it leaked 51 to 56 mV onto the bus at fast_hot with the 100 us ramp. It is now a NAND of three active-high inputs and an inverter, whose power-up state holds the switch open.
 - A regulation detector on the error amplifier's output alone fired while vcg was still 0.4 V above its level during the 100 us ramp (147 to 160 mV on the bus). The detector now also needs the replica OTA's mirror node, and the delay is emptied whenever the loop leaves regulation.

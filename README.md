@@ -14,7 +14,7 @@ Each CDBA holds two input sensors, a current subtractor and a follower. The inpu
 
 The bias cell is a constant-gm beta multiplier on rppd whose core, copies and tail line are cascoded, so the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V at eight of nine process and temperature points and 2.65% at ss, 85 C, where it was 10 to 13% before. The CDBAs' tails still rise 1.2 to 1.8% over the supply, with their own Vsd (supply sweeps of the bias cell, doc/failures.rst, Unit current against the supply). The input sensors' amplifier pairs sit in n-wells of their own, tied to their tail, so vcg's ripple and the supply's reach them through neither the well's capacitance nor the body effect.
 
-The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 13 mV of vref through power-up and each enable edge when it carries no current (with a bus current and en low nothing holds it yet: see the open items).
+The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 13 mV of vref through power-up and each enable edge of 10 ns when it carries no current (with a bus current and en low nothing holds it yet: see the open items). A slow edge on en can let the bias cell turn off first and pull the bus below vref, so en must be driven by a logic gate.
 
 ## Pins
 
@@ -23,7 +23,7 @@ The bus switch joins iin to cdba1 only after the bias cell's replica input stage
 | vdd | 1.08 to 1.32 V | supply |
 | vss | 0 V | ground and substrate |
 | vref | 0.25 V | signal ground shared with the bus and the ADC; draws only a gate's current |
-| en | CMOS at vdd | high enables the filter, low turns every current off; a static pin, driven by the microcontroller |
+| en | CMOS at vdd, driven by a logic gate | high enables the filter, low turns every current off; a static pin of the microcontroller |
 | iin | vref, 15 uApp full scale | bus current |
 | out | vref +- 75 mV | drives the ADC's sampling switch and 2 pF |
 
@@ -39,8 +39,8 @@ Every transistor figure below is from the drawn CDBA: the project's own extracti
 | corner at tt (MHz) | 1.94 to 2.06 | 1.982 | | met |
 | passband deviation to 0.8 fc (dB) | at most 0.5 | 0.078 | 0.146 (fast_cold) | met |
 | attenuation at 10 MHz (dB) | at least 50 | 72.2 | 63.2 (fast_cold) | met |
-| input resistance at p, 100 kHz (Ohm) | at most 400 | 72.5 | 98.8 (fast_hot) | met |
-| input resistance at n, 100 kHz (Ohm) | at most 400 | 14.9 | 29.0 (slow_hot) | met |
+| input resistance at p, 100 kHz, cdba5's place (Ohm) | at most 400 | 72.5 | 98.8 (fast_hot) | met |
+| input resistance at n, 100 kHz, cdba5's place (Ohm) | at most 400 | 14.9 | 29.0 (slow_hot) | met |
 | THD, 200 kHz, 150 mVpp, clocked load (dB) | at most -40 | -57.9 | -55.8 (slow_cold) | met |
 | THD, stretch (dB) | at most -46 | -57.9 | -55.8 (slow_cold) | met (stretch) |
 | corner over 30 mismatch samples (MHz) | 1.6 to 2.5 | | 1.643 (slow_cold) | met |
@@ -64,7 +64,7 @@ Every transistor figure below is from the drawn CDBA: the project's own extracti
 
 The model's own corner, the model's THD, the headroom rows, the bus excursion and the supply ripple are rows of the project's own. The headroom rows run a full-scale tone through the filter and read Vds - Vdsat sample by sample in all five CDBAs: each follower device at 2.4 MHz, and the least of the sensors' M1, of their sinks MS and of the mirror's M4, M4c, M5 and M5c at 1 and 2.4 MHz. With the clocked load at the THD row's point the model's THD is within 0.5 dB of the transistors' on the optimistic side (fast_cold) and up to 3.5 dB pessimistic (slow_hot); with the switch held at 1 and 2 MHz it is optimistic (doc/failures.rst, Model THD against the transistors).
 
-Over the crossing grid of the specification's range (36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, on the same extraction, `make crossings` on revision be492c5, doc/crossings.rst) the corner runs from 1.605 MHz (ff, wcs, 1.32 V, 85 C) to 2.493 MHz (tt, bcs, 1.08 V, -40 C), inside its row at every point but not the 0.5% inside it (1.608 to 2.487 MHz) that the design aims at. The passband deviation is at most 0.159 dB, THD at most -54.4 dB, the input resistance at most 98.8 Ohm and the phase margins at least 50.4 degrees. The mirror's headroom misses at ss, 1.08 V, 85 C with bcs passives (-35.4 mV) and typical passives (-12.4 mV), and the supply ripple gain reaches -11.4 dB at ss, bcs, 1.08 V, 85 C. The error budget over the same grid (`make budget` on revision be492c5, doc/budget.rst) gives a corner factor D that spreads 1.0118, where the corner's 0.5% margin needs 1.0135 or less. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity` on revision be492c5), with the extracted filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency, nearly all second harmonic: with the ADC's switch held closed the extracted filter gives -46.2 dB at 1 MHz at tt and -47.0 dB at fast_hot.
+Over the crossing grid of the specification's range (36 points: ss, tt and ff against both passives at wcs, typical and bcs, at 1.08 and 1.32 V and -40 and 85 C, on the same extraction, `make crossings` on revision be492c5, doc/crossings.rst) the corner runs from 1.605 MHz (ff, wcs, 1.32 V, 85 C) to 2.493 MHz (tt, bcs, 1.08 V, -40 C), inside its row at every point but not the 0.5% inside it (1.608 to 2.487 MHz) that the design aims at. The passband deviation is at most 0.159 dB, THD at most -54.4 dB, the input resistance in cdba5's place at most 98.8 Ohm and the phase margins at least 50.4 degrees. The mirror's headroom misses at ss, 1.08 V, 85 C with bcs passives (-35.4 mV) and typical passives (-12.4 mV), and the supply ripple gain reaches -11.4 dB at ss, bcs, 1.08 V, 85 C. The error budget over the same grid (`make budget` on revision be492c5, doc/budget.rst) gives a corner factor D that spreads 1.0118, where the corner's 0.5% margin needs 1.0135 or less. THD of the model over amplitude (to twice full scale) and frequency (10 kHz to 2 MHz) is in doc/linearity.rst (`make linearity` on revision be492c5), with the extracted filter at full scale beside it at tt and fast_hot. The THD row is judged at 200 kHz only, and in-band THD at full scale rises with frequency, nearly all second harmonic: with the ADC's switch held closed the extracted filter gives -46.2 dB at 1 MHz at tt and -47.0 dB at fast_hot.
 
 Open items are listed in signoff/pending, which CI prints: signoff's LVS of the drawn CDBA, which stops at the isolated p-well (a tool row, with `make own-lvs` standing in); the supply ripple row, with four attempts in doc/failures.rst; the noise stretch row, with three attempts; the mirror's headroom over the crossing grid, with five attempts; the corner's 0.5% margin at the grid's two ends; the unit current's rise over the supply at ss, 85 C (2.65% against the bias cell's 2% aim), with three steps; the model's THD where it is optimistic, with three attempts; and the five cases of the design review not built yet (the supply current with en low, overload, the bus parked while disabled, power-up with vref late, and the noise that the ADC samples).
 

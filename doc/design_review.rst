@@ -250,9 +250,9 @@ The filter was run with the project's extraction of the drawn CDBA in all five i
      - moderate
      - Not built yet: the datasheet's noise rows give the sampled noise as an estimate; the stretch row is unchanged.
      - none yet; listed in signoff/pending (sampled-noise).
-   * - 27. A slow en edge let the bias cell turn off before the bus switch opened. The rin rows measure cdba5's place alone.
+   * - 27. In scratch decks a slow en edge turned the bias off before the bus switch opened. The rin rows measure cdba5's place alone.
      - minor
-     - Datasheet and README require en from a logic gate and name the rin rows' place.
+     - The datasheet and README require a logic gate on en and name rin's place.
      - none
 
 Review of the supply-independent bias

@@ -14,7 +14,7 @@ Each CDBA holds two input sensors, a current subtractor and a follower. The inpu
 
 The bias cell is a constant-gm beta multiplier on rppd whose core, copies and tail line are cascoded, so the unit current moves 0.6 to 1.4% from 1.08 to 1.32 V at eight of nine process and temperature points and 2.65% at ss, 85 C, where it was 10 to 13% before. The CDBAs' tails still rise 1.2 to 1.8% over the supply, with their own Vsd (supply sweeps of the bias cell, doc/failures.rst, Unit current against the supply). The input sensors' amplifier pairs sit in n-wells of their own, tied to their tail, so vcg's ripple and the supply's reach them through neither the well's capacitance nor the body effect.
 
-The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 13 mV of vref through power-up and each enable edge of 10 ns when it carries no current (with a bus current and en low nothing holds it yet: see the open items). A slow edge on en can let the bias cell turn off first and pull the bus below vref, so en must be driven by a logic gate.
+The bus switch joins iin to cdba1 only after the bias cell's replica input stage regulates, and opens on en, so the bus stays within 13 mV of vref through power-up and each enable edge of 10 ns when it carries no current (with a bus current and en low nothing holds it yet: see the open items). A slow edge on en can let the bias cell turn off first, and cdba1's input then pulls the bus below vref until the switch opens, so en must be driven by a logic gate.
 
 ## Pins
 
